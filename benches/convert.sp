@@ -1,0 +1,74 @@
+* Snepa convert bench: mid-bin DC levels through the whole converter at 60 MS/s
+
+* ------------------------------------------------------------------------------
+* convert.sp  -  Whole converter, eight mid-bin levels
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/stage.spice
+.include $ROOT/spice/flash.spice
+.include $ROOT/spice/snepa_analog.spice
+.include $ROOT/spice/snepa.spice
+
+* ---- Supply and references ---------------------------------------------------
+vsupply vdd_src  0 {vdd}
+rsupply vdd_src  vdd 0.2
+vrefp   refp_src 0 1.2
+rrefp   refp_src refp 50
+vrefn   refn_src 0 0.6
+rrefn   refn_src refn 50
+vcm     cm_src   0 0.9
+rcm     cm_src   cm 50
+
+* ---- Clock and power-down ----------------------------------------------------
+vclk    clk_src  0 pulse(0 {vdd} 1n 100p 100p 8.2333n 16.6667n)
+rclk    clk_src  clk 50
+vpd     pd_src   0 0
+rpd     pd_src   pd 1k
+
+* ---- Input: codes 3, 60, 20, 43, 12, 51, 28, 35 at mid-bin, two samples each --
+vinp inp_src 0 pwl(0.000n 0.63281 92.167n 0.63281 93.167n 1.16719 125.500n 1.16719
++ 126.500n 0.79219 158.834n 0.79219 159.834n 1.00781 192.167n 1.00781
++ 193.167n 0.71719 225.500n 0.71719 226.500n 1.08281 258.834n 1.08281
++ 259.834n 0.86719 292.167n 0.86719 293.167n 0.93281)
+vinn inn_src 0 pwl(0.000n 1.16719 92.167n 1.16719 93.167n 0.63281 125.500n 0.63281
++ 126.500n 1.00781 158.834n 1.00781 159.834n 0.79219 192.167n 0.79219
++ 193.167n 1.08281 225.500n 1.08281 226.500n 0.71719 258.834n 0.71719
++ 259.834n 0.93281 292.167n 0.93281 293.167n 0.86719)
+rinp inp_src inp 50
+rinn inn_src inn 50
+
+* ---- Converter -----------------------------------------------------------------
+xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
+
+.tran 20p 468n
+.save v(clk) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
++ i(vsupply) i(vrefp) i(vrefn) i(vcm)
+
+.control
+set num_threads=1
+run
+
+* Power over the sixteen converted samples, edges 4 to 20
+meas tran vdd_avg    avg v(vdd_src)   from=67.7n to=334.3n
+meas tran supply_avg avg i(vsupply) from=67.7n to=334.3n
+meas tran refp_avg   avg i(vrefp)   from=67.7n to=334.3n
+meas tran refn_avg   avg i(vrefn)   from=67.7n to=334.3n
+meas tran cm_avg     avg i(vcm)     from=67.7n to=334.3n
+let power = -1e3 * (vdd_avg * supply_avg + 1.2 * refp_avg + 0.6 * refn_avg + 0.9 * cm_avg)
+echo "power_mw = $&power"
+
+let vin = v(inp) - v(inn)
+let clk = v(clk)
+let d0 = v(d0)
+let d1 = v(d1)
+let d2 = v(d2)
+let d3 = v(d3)
+let d4 = v(d4)
+let d5 = v(d5)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata convert.txt clk vin d0 d1 d2 d3 d4 d5
+.endc
+
+.end

@@ -1,0 +1,64 @@
+* Snepa ramp bench: full-scale ramp in half-LSB steps, each step held for both paths
+
+* ------------------------------------------------------------------------------
+* ramp.sp  -  Whole converter, 128 steps of 9.375 mV, two samples each
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/stage.spice
+.include $ROOT/spice/flash.spice
+.include $ROOT/spice/snepa_analog.spice
+.include $ROOT/spice/snepa.spice
+
+* ---- Supply and references ---------------------------------------------------
+vsupply vdd_src  0 {vdd}
+rsupply vdd_src  vdd 0.2
+vrefp   refp_src 0 1.2
+rrefp   refp_src refp 50
+vrefn   refn_src 0 0.6
+rrefn   refn_src refn 50
+vcm     cm_src   0 0.9
+rcm     cm_src   cm 50
+
+* ---- Clock and power-down ----------------------------------------------------
+vclk    clk_src  0 pulse(0 {vdd} 1n 100p 100p 8.2333n 16.6667n)
+rclk    clk_src  clk 50
+vpd     pd_src   0 0
+rpd     pd_src   pd 1k
+
+* ---- Input ramp ----------------------------------------------------------------
+* Step n is held over edges 4 + 2n and 5 + 2n, so each path sees every step.
+* Steps move in the 0.5 ns before mid-period, away from every sampling edge.
+.param period = 16.6667n
+.param tstart = {1.05n + 3.5 * period}
+.func ramp_u(t) = max(0, (t - tstart) / (2 * period))
+.func step(u)   = min(floor(u) + max(0, (u - floor(u) - 0.97) / 0.03), 127)
+binp inp_src 0 v = 0.9 + 0.5 * (-0.6 + (step(ramp_u(time)) + 0.5) * 9.375m)
+binn inn_src 0 v = 0.9 - 0.5 * (-0.6 + (step(ramp_u(time)) + 0.5) * 9.375m)
+rinp inp_src inp 50
+rinn inn_src inn 50
+
+* ---- Converter -----------------------------------------------------------------
+xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
+
+.tran 100p 4.47u
+.save v(clk) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+
+.control
+set num_threads=1
+run
+
+let vin = v(inp) - v(inn)
+let clk = v(clk)
+let d0 = v(d0)
+let d1 = v(d1)
+let d2 = v(d2)
+let d3 = v(d3)
+let d4 = v(d4)
+let d5 = v(d5)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata ramp.txt clk vin d0 d1 d2 d3 d4 d5
+.endc
+
+.end

@@ -1,0 +1,281 @@
+# ------------------------------------------------------------------------------
+# test_measure.tcl  -  Known-answer tests of the measurement code
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl adc_measure.tcl]
+
+# ------------------------------------------------------------------------------
+# Synthetic converter records
+# ------------------------------------------------------------------------------
+
+# Rows of a record with a 10 ns clock rising at k*10 + 1 ns, the input held
+# over each edge, and the code read at edge j equal to codes(j).
+proc record {inputs codes {supply 1.8}} {
+    set rows {}
+    set period 10e-9
+    foreach input $inputs code $codes k [lsearch -all $inputs *] {
+        set base [expr {$k * $period}]
+        set bits {}
+        for {set b 0} {$b < 6} {incr b} {
+            lappend bits [expr {($code >> $b) & 1 ? $supply : 0.0}]
+        }
+        foreach {offset clock} {0 0.0 0.9e-9 0.0 1.1e-9 1.8 6.0e-9 1.8 6.2e-9 0.0} {
+            lappend rows [list [expr {$base + $offset}] $clock $input {*}$bits]
+        }
+    }
+    return [dict create names {time clk vin d0 d1 d2 d3 d4 d5} rows $rows]
+}
+
+proc write_record {path table} {
+    set channel [open $path w]
+    puts $channel " [join [dict get $table names] {  }]"
+    foreach row [dict get $table rows] {
+        puts $channel " [join [lmap value $row {format %.7e $value}] {  }]"
+    }
+    close $channel
+}
+
+# Inputs of a half-LSB ramp over the full scale, each held for two samples.
+proc ramp_inputs {} {
+    set inputs {}
+    for {set i 0} {$i < 128} {incr i} {
+        set level [expr {-0.6 + ($i + 0.5) * $adc::lsb / 2}]
+        lappend inputs $level $level
+    }
+    return $inputs
+}
+
+proc pairs_of {inputs transfer} {
+    lmap input $inputs {list $input [{*}$transfer $input]}
+}
+
+proc shifted {k shift input} {
+    set code [adc::ideal_code $input]
+    set edge [expr {-0.6 + $k * $adc::lsb}]
+    if {$code == $k && $input < $edge + $shift * $adc::lsb} {
+        return [expr {$k - 1}]
+    }
+    return $code
+}
+
+proc scaled {gain input} {
+    adc::ideal_code [expr {$input * $gain}]
+}
+
+# ------------------------------------------------------------------------------
+# Ideal code
+# ------------------------------------------------------------------------------
+
+test ideal-zero "mid-scale input gives code 32" -body {
+    adc::ideal_code 0.001
+} -result 32
+
+test ideal-scale "two LSB above mid-scale is code 34" -body {
+    adc::ideal_code [expr {2.5 * $adc::lsb}]
+} -result 34
+
+test ideal-sign "a negative input lies below mid-scale" -body {
+    adc::ideal_code [expr {-1.5 * $adc::lsb}]
+} -result 30
+
+test ideal-clip "inputs beyond full scale clip to 0 and 63" -body {
+    list [adc::ideal_code -0.7] [adc::ideal_code 0.7] [adc::ideal_code -0.599] [adc::ideal_code 0.599]
+} -result {0 63 0 63}
+
+# ------------------------------------------------------------------------------
+# Waveform reading
+# ------------------------------------------------------------------------------
+
+test crossings-rise-fall "rising and falling clock edges are told apart" -body {
+    set table [record {0 0} {0 0}]
+    set rise [adc::crossings $table clk 0.9 rise]
+    set fall [adc::crossings $table clk 0.9 fall]
+    list [lmap t $rise {format %.2f [expr {$t * 1e9}]}] [lmap t $fall {format %.2f [expr {$t * 1e9}]}]
+} -result {{1.00 11.00} {6.10 16.10}}
+
+test code-bit-order "bit d0 is the least significant" -body {
+    set table [record {0 0} {1 32}]
+    set edges [adc::crossings $table clk 0.9 rise]
+    list [adc::code_at $table {d0 d1 d2 d3 d4 d5} 1.8 [lindex $edges 0]] \
+         [adc::code_at $table {d0 d1 d2 d3 d4 d5} 1.8 [lindex $edges 1]]
+} -result {1 32}
+
+test code-mid-level "a bit caught between levels fails" -body {
+    set table [record {0 0} {0 1}]
+    adc::code_at $table {d0 d1 d2 d3 d4 d5} 1.8 8e-9
+} -returnCodes error -match glob -result {bit d0 is at*neither 0 nor 1}
+
+test read-garbled "a field that is no number fails" -body {
+    adc::read_table [file join $root tests cases garbled_wave.txt]
+} -returnCodes error -match glob -result {*no number: nan}
+
+test read-truncated "a short line fails" -body {
+    adc::read_table [file join $root tests cases truncated_wave.txt]
+} -returnCodes error -match glob -result {*has 5 fields, expected 9}
+
+test read-missing "a missing file fails" -body {
+    adc::read_table [file join $root tests cases no_such_wave.txt]
+} -returnCodes error -match glob -result {no waveform file*}
+
+test column-missing "a missing column fails" -body {
+    adc::column_index [record {0} {0}] vout
+} -returnCodes error -result {no column vout in the waveform table}
+
+# ------------------------------------------------------------------------------
+# Code error
+# ------------------------------------------------------------------------------
+
+test samples-latency "codes are paired with the input sampled latency edges earlier" -body {
+    set inputs {0.3 -0.3 0.1 0.0 0.0}
+    set codes {0 0 48 15 37}
+    set table [record $inputs $codes]
+    set edges [adc::crossings $table clk 0.9 rise]
+    adc::samples $table $edges vin {d0 d1 d2 d3 d4 d5} 1.8 2
+} -result {{0.3 48} {-0.3 15} {0.1 37}}
+
+test code-error-known "the largest error is found whatever its position" -body {
+    list [adc::code_error {{0.001 32} {0.001 34} {0.001 31}}] \
+         [adc::code_error {{0.001 31} {0.001 32} {0.001 34}}]
+} -result {2 2}
+
+test code-error-empty "no samples fails" -body {
+    adc::code_error {}
+} -returnCodes error -result {no samples to judge}
+
+# ------------------------------------------------------------------------------
+# Linearity
+# ------------------------------------------------------------------------------
+
+test inl-ideal "an ideal converter has no INL and no missing code" -body {
+    set pairs [pairs_of [ramp_inputs] adc::ideal_code]
+    list [format %.3f [adc::inl $pairs]] [adc::missing_codes $pairs]
+} -result {0.000 0}
+
+test inl-half "one transition moved by half an LSB gives 0.5 LSB" -body {
+    format %.3f [adc::inl [pairs_of [ramp_inputs] {shifted 40 0.5}]]
+} -result 0.500
+
+test inl-gain "an endpoint fit removes a gain error" -body {
+    set inputs {}
+    for {set i 0} {$i < 1200} {incr i} {
+        lappend inputs [expr {-0.6 + ($i + 0.5) * 1.2 / 1200}]
+    }
+    expr {[adc::inl [pairs_of $inputs {scaled 1.05}]] < 0.1}
+} -result 1
+
+test inl-no-end "a ramp that misses an end transition fails" -body {
+    set inputs [lrange [ramp_inputs] 8 end]
+    adc::inl [pairs_of $inputs adc::ideal_code]
+} -returnCodes error -match glob -result {*both end transitions*}
+
+test missing-one "a code swallowed by its neighbour is missing" -body {
+    adc::missing_codes [pairs_of [ramp_inputs] {shifted 41 1.2}]
+} -result 1
+
+test missing-per-path "a code missing in one path is found when the paths are split" -body {
+    set merged {}
+    set index 0
+    foreach input [ramp_inputs] {
+        if {$index % 2 == 0} {
+            set code [shifted 41 1.2 $input]
+        } else {
+            set code [adc::ideal_code $input]
+        }
+        lappend merged [list $input $code]
+        incr index
+    }
+    lassign [adc::by_path $merged] even odd
+    list [adc::missing_codes $merged] [adc::missing_codes $even] [adc::missing_codes $odd]
+} -result {0 1 0}
+
+# ------------------------------------------------------------------------------
+# Worst, wake-up and residue
+# ------------------------------------------------------------------------------
+
+test worst-orders "the worst is the largest in any order" -body {
+    list [adc::worst {1 3 2}] [adc::worst {3 1 2}] [adc::worst {2 1 3}] [adc::worst {-1 -3}]
+} -result {3 3 3 -1}
+
+test worst-empty "nothing to judge fails" -body {
+    adc::worst {}
+} -returnCodes error -result {no values to take the worst of}
+
+test wake-settle "wake-up ends at the first code of the final good run" -body {
+    set reads {{1e-7 0} {2e-7 20} {3e-7 31} {4e-7 40} {5e-7 32} {6e-7 33} {7e-7 32}}
+    format %.1f [expr {1e9 * [adc::wake_time $reads 32 0.5e-7 1]}]
+} -result 450.0
+
+test wake-never "codes that never settle give no time" -body {
+    adc::wake_time {{1e-7 0} {2e-7 32} {3e-7 10}} 32 0 1
+} -result {}
+
+test residue-ideal "an exact residue has no error in any segment" -body {
+    lmap case {{0.29 -0.02} {0.10 0.20} {-0.29 0.02}} {
+        format %.3f [adc::residue_error_pct {*}$case 0.6]
+    }
+} -result {0.000 0.000 0.000}
+
+test residue-scale "6 mV off is 0.5 % of full scale" -body {
+    list [format %.3f [adc::residue_error_pct 0.59 0.586 0.6]] \
+         [format %.3f [adc::residue_error_pct -0.59 -0.586 0.6]]
+} -result {0.500 0.500}
+
+# ------------------------------------------------------------------------------
+# Bench post-processing
+# ------------------------------------------------------------------------------
+
+proc run_post {mode directory args} {
+    set script [file join $::root tcl post.tcl]
+    set status [catch {exec env SIGNOFF_VDD=1.8 [info nameofexecutable] $script $mode -dir $directory {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+test post-convert "the convert figures come from the waveform" -setup {
+    set directory [makeDirectory convert_case]
+    set inputs {0.0 0.0 0.3 0.3 -0.3 -0.3 0.0 0.0 0.0 0.0}
+    set codes  {0 0 32 32 48 49 16 16 32 32}
+    write_record [file join $directory convert.txt] [record $inputs $codes]
+} -body {
+    lassign [run_post convert $directory -latency 2] status output
+    list $status [regexp -inline -line {^code_error_lsb = .*$} $output] [regexp -inline -line {^samples = .*$} $output]
+} -cleanup {
+    removeDirectory convert_case
+} -result {0 {{code_error_lsb = 1}} {{samples = 8}}}
+
+test post-garbled "a garbled waveform fails the bench" -setup {
+    set directory [makeDirectory garbled_case]
+    file copy [file join $root tests cases garbled_wave.txt] [file join $directory convert.txt]
+} -body {
+    lindex [run_post convert $directory] 0
+} -cleanup {
+    removeDirectory garbled_case
+} -result 1
+
+test post-missing "a missing waveform fails the bench" -setup {
+    set directory [makeDirectory empty_case]
+} -body {
+    lindex [run_post ramp $directory] 0
+} -cleanup {
+    removeDirectory empty_case
+} -result 1
+
+test post-ramp "ramp figures are the worse path" -setup {
+    set directory [makeDirectory ramp_case]
+    set inputs [ramp_inputs]
+    set codes {0 0}
+    set index 0
+    foreach input $inputs {
+        lappend codes [expr {$index % 2 == 0 ? [shifted 41 1.2 $input] : [adc::ideal_code $input]}]
+        incr index
+    }
+    write_record [file join $directory ramp.txt] [record [concat $inputs {0 0}] $codes]
+} -body {
+    lassign [run_post ramp $directory -latency 2] status output
+    list $status [regexp -inline -line {^missing_codes = .*$} $output] [regexp -inline -line {^missing_codes_odd = .*$} $output]
+} -cleanup {
+    removeDirectory ramp_case
+} -result {0 {{missing_codes = 1}} {{missing_codes_odd = 0}}}
