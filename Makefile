@@ -28,6 +28,18 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	@test -s $@
 
 # ------------------------------------------------------------------------------
+# Error correction for d_cosim (Icarus)
+# ------------------------------------------------------------------------------
+
+DEC_SOURCES := rtl/snepa_dec.sv rtl/snepa_dec_cosim.sv
+
+dec: build/dec/snepa_dec.vvp
+
+build/dec/snepa_dec.vvp: $(DEC_SOURCES)
+	@mkdir -p build/dec
+	iverilog -g2012 -Wall -s snepa_dec_cosim -o $@ $(DEC_SOURCES)
+
+# ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 
