@@ -34,7 +34,7 @@ rinn    inn_src  inn 50
 xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 
 * The operating point with PD high is the leakage state, so the run is short.
-.tran 100p 200n
+.tran 0.5n 200n
 .save i(vsupply) i(vrefp) i(vrefn) i(vcm) v(d0) v(d5)
 
 .control

@@ -40,7 +40,7 @@ rinn inn_src inn 50
 * ---- Converter -----------------------------------------------------------------
 xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 
-.tran 100p 4.47u
+.tran 0.5n 4.47u
 .save v(clk) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 
 .control

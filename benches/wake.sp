@@ -38,9 +38,48 @@ xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 * rail. Run 1 starts them at VSS and run 2 at VDD.
 .param high = 0
 .param vfloat = {high * vdd}
-.include $ROOT/benches/wake_floating.spice
+* stage 1
+.ic v(xdut.xanalog.r1p)={vfloat} v(xdut.xanalog.r1n)={vfloat} v(xdut.xanalog.xstage1.xcore.sump)={vfloat}
+.ic v(xdut.xanalog.xstage1.xcore.sumn)={vfloat} v(xdut.xanalog.xstage1.xcore.top_ap)={vfloat} v(xdut.xanalog.xstage1.xcore.top_an)={vfloat}
+.ic v(xdut.xanalog.xstage1.xcore.top_bp)={vfloat} v(xdut.xanalog.xstage1.xcore.top_bn)={vfloat} v(xdut.xanalog.xstage1.xcore.cs_ap)={vfloat}
+.ic v(xdut.xanalog.xstage1.xcore.cs_an)={vfloat} v(xdut.xanalog.xstage1.xcore.cs_bp)={vfloat} v(xdut.xanalog.xstage1.xcore.cs_bn)={vfloat}
+.ic v(xdut.xanalog.xstage1.xcore.cf_ap)={vfloat} v(xdut.xanalog.xstage1.xcore.cf_an)={vfloat} v(xdut.xanalog.xstage1.xcore.cf_bp)={vfloat}
+.ic v(xdut.xanalog.xstage1.xcore.cf_bn)={vfloat} v(xdut.xanalog.xstage1.xcore.cmo_ap)={vfloat} v(xdut.xanalog.xstage1.xcore.cmo_an)={vfloat}
+.ic v(xdut.xanalog.xstage1.xcore.cmo_bp)={vfloat} v(xdut.xanalog.xstage1.xcore.cmo_bn)={vfloat} v(xdut.xanalog.xstage1.xcore.cmc_ap)={vfloat}
+.ic v(xdut.xanalog.xstage1.xcore.cmc_an)={vfloat} v(xdut.xanalog.xstage1.xcore.cmc_bp)={vfloat} v(xdut.xanalog.xstage1.xcore.cmc_bn)={vfloat}
+.ic v(xdut.xanalog.xstage1.xcore.cmfb)={vfloat} v(xdut.xanalog.xstage1.xcore.s1p)={vfloat} v(xdut.xanalog.xstage1.xcore.s1n)={vfloat}
+* stage 2
+.ic v(xdut.xanalog.r2p)={vfloat} v(xdut.xanalog.r2n)={vfloat} v(xdut.xanalog.xstage2.xcore.sump)={vfloat}
+.ic v(xdut.xanalog.xstage2.xcore.sumn)={vfloat} v(xdut.xanalog.xstage2.xcore.top_ap)={vfloat} v(xdut.xanalog.xstage2.xcore.top_an)={vfloat}
+.ic v(xdut.xanalog.xstage2.xcore.top_bp)={vfloat} v(xdut.xanalog.xstage2.xcore.top_bn)={vfloat} v(xdut.xanalog.xstage2.xcore.cs_ap)={vfloat}
+.ic v(xdut.xanalog.xstage2.xcore.cs_an)={vfloat} v(xdut.xanalog.xstage2.xcore.cs_bp)={vfloat} v(xdut.xanalog.xstage2.xcore.cs_bn)={vfloat}
+.ic v(xdut.xanalog.xstage2.xcore.cf_ap)={vfloat} v(xdut.xanalog.xstage2.xcore.cf_an)={vfloat} v(xdut.xanalog.xstage2.xcore.cf_bp)={vfloat}
+.ic v(xdut.xanalog.xstage2.xcore.cf_bn)={vfloat} v(xdut.xanalog.xstage2.xcore.cmo_ap)={vfloat} v(xdut.xanalog.xstage2.xcore.cmo_an)={vfloat}
+.ic v(xdut.xanalog.xstage2.xcore.cmo_bp)={vfloat} v(xdut.xanalog.xstage2.xcore.cmo_bn)={vfloat} v(xdut.xanalog.xstage2.xcore.cmc_ap)={vfloat}
+.ic v(xdut.xanalog.xstage2.xcore.cmc_an)={vfloat} v(xdut.xanalog.xstage2.xcore.cmc_bp)={vfloat} v(xdut.xanalog.xstage2.xcore.cmc_bn)={vfloat}
+.ic v(xdut.xanalog.xstage2.xcore.cmfb)={vfloat} v(xdut.xanalog.xstage2.xcore.s1p)={vfloat} v(xdut.xanalog.xstage2.xcore.s1n)={vfloat}
+* stage 3
+.ic v(xdut.xanalog.r3p)={vfloat} v(xdut.xanalog.r3n)={vfloat} v(xdut.xanalog.xstage3.xcore.sump)={vfloat}
+.ic v(xdut.xanalog.xstage3.xcore.sumn)={vfloat} v(xdut.xanalog.xstage3.xcore.top_ap)={vfloat} v(xdut.xanalog.xstage3.xcore.top_an)={vfloat}
+.ic v(xdut.xanalog.xstage3.xcore.top_bp)={vfloat} v(xdut.xanalog.xstage3.xcore.top_bn)={vfloat} v(xdut.xanalog.xstage3.xcore.cs_ap)={vfloat}
+.ic v(xdut.xanalog.xstage3.xcore.cs_an)={vfloat} v(xdut.xanalog.xstage3.xcore.cs_bp)={vfloat} v(xdut.xanalog.xstage3.xcore.cs_bn)={vfloat}
+.ic v(xdut.xanalog.xstage3.xcore.cf_ap)={vfloat} v(xdut.xanalog.xstage3.xcore.cf_an)={vfloat} v(xdut.xanalog.xstage3.xcore.cf_bp)={vfloat}
+.ic v(xdut.xanalog.xstage3.xcore.cf_bn)={vfloat} v(xdut.xanalog.xstage3.xcore.cmo_ap)={vfloat} v(xdut.xanalog.xstage3.xcore.cmo_an)={vfloat}
+.ic v(xdut.xanalog.xstage3.xcore.cmo_bp)={vfloat} v(xdut.xanalog.xstage3.xcore.cmo_bn)={vfloat} v(xdut.xanalog.xstage3.xcore.cmc_ap)={vfloat}
+.ic v(xdut.xanalog.xstage3.xcore.cmc_an)={vfloat} v(xdut.xanalog.xstage3.xcore.cmc_bp)={vfloat} v(xdut.xanalog.xstage3.xcore.cmc_bn)={vfloat}
+.ic v(xdut.xanalog.xstage3.xcore.cmfb)={vfloat} v(xdut.xanalog.xstage3.xcore.s1p)={vfloat} v(xdut.xanalog.xstage3.xcore.s1n)={vfloat}
+* stage 4
+.ic v(xdut.xanalog.r4p)={vfloat} v(xdut.xanalog.r4n)={vfloat} v(xdut.xanalog.xstage4.xcore.sump)={vfloat}
+.ic v(xdut.xanalog.xstage4.xcore.sumn)={vfloat} v(xdut.xanalog.xstage4.xcore.top_ap)={vfloat} v(xdut.xanalog.xstage4.xcore.top_an)={vfloat}
+.ic v(xdut.xanalog.xstage4.xcore.top_bp)={vfloat} v(xdut.xanalog.xstage4.xcore.top_bn)={vfloat} v(xdut.xanalog.xstage4.xcore.cs_ap)={vfloat}
+.ic v(xdut.xanalog.xstage4.xcore.cs_an)={vfloat} v(xdut.xanalog.xstage4.xcore.cs_bp)={vfloat} v(xdut.xanalog.xstage4.xcore.cs_bn)={vfloat}
+.ic v(xdut.xanalog.xstage4.xcore.cf_ap)={vfloat} v(xdut.xanalog.xstage4.xcore.cf_an)={vfloat} v(xdut.xanalog.xstage4.xcore.cf_bp)={vfloat}
+.ic v(xdut.xanalog.xstage4.xcore.cf_bn)={vfloat} v(xdut.xanalog.xstage4.xcore.cmo_ap)={vfloat} v(xdut.xanalog.xstage4.xcore.cmo_an)={vfloat}
+.ic v(xdut.xanalog.xstage4.xcore.cmo_bp)={vfloat} v(xdut.xanalog.xstage4.xcore.cmo_bn)={vfloat} v(xdut.xanalog.xstage4.xcore.cmc_ap)={vfloat}
+.ic v(xdut.xanalog.xstage4.xcore.cmc_an)={vfloat} v(xdut.xanalog.xstage4.xcore.cmc_bp)={vfloat} v(xdut.xanalog.xstage4.xcore.cmc_bn)={vfloat}
+.ic v(xdut.xanalog.xstage4.xcore.cmfb)={vfloat} v(xdut.xanalog.xstage4.xcore.s1p)={vfloat} v(xdut.xanalog.xstage4.xcore.s1n)={vfloat}
 
-.tran 100p 1.08u uic
+.tran 0.5n 1.08u uic
 .save v(clk) v(inp) v(inn) v(pd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 
 .control
