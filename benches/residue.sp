@@ -74,7 +74,7 @@ xdiode IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 .ends pload
 
-.tran 0.5n 368n
+.tran 50p 368n
 .save v(clk) v(inp) v(inn) v(r1p) v(r1n) v(p2)
 
 .control

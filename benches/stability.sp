@@ -1,0 +1,268 @@
+* Snepa stability bench: opamp and CM loop phase margins
+
+* ------------------------------------------------------------------------------
+* stability.sp  -  Loop gain of the stage cores, differential and CM
+* ------------------------------------------------------------------------------
+
+.option num_threads=1
+
+* ------------------------------------------------------------------------------
+* Refreshed CMFB cap voltage and bench-only DC paths
+* ------------------------------------------------------------------------------
+
+* Voltage across each CMFB cap (cmo - cmc) at the end of refresh. The tt
+* value is from a transient with running phases at mid-range residue, the
+* ss and ff values are VCM - cmref from the operating point.
+.param vcmfb_tt = -0.234
+.param vcmfb_ss = 0.063
+.param vcmfb_ff = -0.500
+.param vcmfb = {vdd < 1.7 ? vcmfb_ss : (vdd > 1.9 ? vcmfb_ff : vcmfb_tt)}
+
+* 10 Gohm against 100 fF puts the DC-path corners near 160 Hz, six decades
+* below the loop crossover.
+.param rdc = 10g
+
+* ------------------------------------------------------------------------------
+* One DUT with its own supply, references, bias and stage-2 load
+* ------------------------------------------------------------------------------
+
+* inj_a, inj_b: AC current into the Cs bottom plates of path A or B
+* inj_cm: AC current into the CMFB control node
+* drive_diff, drive_cm: AC drive of the outputs through cdrv
+.subckt loop outp outn sa sab sb sbb sae saeb sbe sbeb upa upab mida midab dna dnab
++ upb upbb midb midbb dnb dnbb hi lo
++ inj_a=0 inj_b=0 inj_cm=0 drive_diff=0 drive_cm=0 cdrv=1e-18
+
+vsup  sup   0    {vdd}
+rsup  sup   vdd  0.2
+vrp   rp_s  0    1.2
+rrp   rp_s  refp 50
+vrn   rn_s  0    0.6
+rrn   rn_s  refn 50
+vcm   cm_s  0    0.9
+rcm   cm_s  vcm  50
+vin   in_s  0    0.9
+rinp  in_s  inp  50
+rinn  in_s  inn  50
+ibias ib    0    20u
+
+xdut vdd 0 inp inn outp outn refp refn vcm ib sa sab sb sbb sae saeb sbe sbeb
++ upa upab mida midab dna dnab upb upbb midb midbb dnb dnbb mdac
+
+* stage-2 load: the next stage samples on path A, strobes held low.
+* Its opamp is left unbiased because only its input side loads the DUT.
+xload vdd 0 outp outn lp ln refp refn vcm ibl hi lo lo hi hi lo lo hi
++ lo hi lo hi lo hi lo hi hi lo lo hi mdac
+vt5 t5 0 0.975
+vt3 t3 0 0.825
+xcmph vdd 0 outp outn t5 t3 lo chp chn comparator
+xcmpl vdd 0 outp outn t3 t5 lo clp cln comparator
+
+* bench-only DC paths across Cs and Cf
+rcs_ap xdut.top_ap xdut.cs_ap {rdc}
+rcf_ap xdut.top_ap xdut.cf_ap {rdc}
+rcs_an xdut.top_an xdut.cs_an {rdc}
+rcf_an xdut.top_an xdut.cf_an {rdc}
+rcs_bp xdut.top_bp xdut.cs_bp {rdc}
+rcf_bp xdut.top_bp xdut.cf_bp {rdc}
+rcs_bn xdut.top_bn xdut.cs_bn {rdc}
+rcf_bn xdut.top_bn xdut.cf_bn {rdc}
+
+* A plain resistor from the CMFB node to a fixed voltage would open the CM
+* loop at DC and leave the output CM undefined. Each CMFB cap gets its
+* refreshed voltage as a source in series with 10 Gohm instead.
+vcb_ap xdut.cmo_ap cb_ap {vcmfb}
+rcb_ap cb_ap xdut.cmc_ap {rdc}
+vcb_an xdut.cmo_an cb_an {vcmfb}
+rcb_an cb_an xdut.cmc_an {rdc}
+vcb_bp xdut.cmo_bp cb_bp {vcmfb}
+rcb_bp cb_bp xdut.cmc_bp {rdc}
+vcb_bn xdut.cmo_bn cb_bn {vcmfb}
+rcb_bn cb_bn xdut.cmc_bn {rdc}
+
+* excitation
+iia_p 0 xdut.cs_ap dc 0 ac {inj_a}
+iia_n xdut.cs_an 0 dc 0 ac {inj_a}
+iib_p 0 xdut.cs_bp dc 0 ac {inj_b}
+iib_n xdut.cs_bn 0 dc 0 ac {inj_b}
+iicm  0 xdut.cmfb  dc 0 ac {inj_cm}
+
+* output drive, open at DC so the operating point is unchanged
+vdp dp 0 dc 0 ac {drive_cm + drive_diff / 2}
+cdp dp outp {cdrv}
+vdn dn 0 dc 0 ac {drive_cm - drive_diff / 2}
+cdn dn outn {cdrv}
+.ends
+
+.subckt loop_small outp outn sa sab sb sbb sae saeb sbe sbeb upa upab mida midab dna dnab
++ upb upbb midb midbb dnb dnbb hi lo
++ inj_a=0 drive_diff=0 cdrv=1e-18
+
+vsup  sup   0    {vdd}
+rsup  sup   vdd  0.2
+vrp   rp_s  0    1.2
+rrp   rp_s  refp 50
+vrn   rn_s  0    0.6
+rrn   rn_s  refn 50
+vcm   cm_s  0    0.9
+rcm   cm_s  vcm  50
+vin   in_s  0    0.9
+rinp  in_s  inp  50
+rinn  in_s  inn  50
+ibias ib    0    20u
+
+xdut vdd 0 inp inn outp outn refp refn vcm ib sa sab sb sbb sae saeb sbe sbeb
++ upa upab mida midab dna dnab upb upbb midb midbb dnb dnbb mdac_small
+
+xload vdd 0 outp outn lp ln refp refn vcm ibl hi lo lo hi hi lo lo hi
++ lo hi lo hi lo hi lo hi hi lo lo hi mdac_small
+vt5 t5 0 0.975
+vt3 t3 0 0.825
+xcmph vdd 0 outp outn t5 t3 lo chp chn comparator
+xcmpl vdd 0 outp outn t3 t5 lo clp cln comparator
+
+rcs_ap xdut.top_ap xdut.cs_ap {rdc}
+rcf_ap xdut.top_ap xdut.cf_ap {rdc}
+rcs_an xdut.top_an xdut.cs_an {rdc}
+rcf_an xdut.top_an xdut.cf_an {rdc}
+rcs_bp xdut.top_bp xdut.cs_bp {rdc}
+rcf_bp xdut.top_bp xdut.cf_bp {rdc}
+rcs_bn xdut.top_bn xdut.cs_bn {rdc}
+rcf_bn xdut.top_bn xdut.cf_bn {rdc}
+
+vcb_ap xdut.cmo_ap cb_ap {vcmfb}
+rcb_ap cb_ap xdut.cmc_ap {rdc}
+vcb_an xdut.cmo_an cb_an {vcmfb}
+rcb_an cb_an xdut.cmc_an {rdc}
+vcb_bp xdut.cmo_bp cb_bp {vcmfb}
+rcb_bp cb_bp xdut.cmc_bp {rdc}
+vcb_bn xdut.cmo_bn cb_bn {vcmfb}
+rcb_bn cb_bn xdut.cmc_bn {rdc}
+
+iia_p 0 xdut.cs_ap dc 0 ac {inj_a}
+iia_n xdut.cs_an 0 dc 0 ac {inj_a}
+
+vdp dp 0 dc 0 ac {drive_diff / 2}
+cdp dp outp {cdrv}
+vdn dn 0 dc 0 ac {-drive_diff / 2}
+cdn dn outn {cdrv}
+.ends
+
+* ------------------------------------------------------------------------------
+* Phase levels
+* ------------------------------------------------------------------------------
+
+vhi hi 0 {vdd}
+vlo lo 0 0
+
+* ------------------------------------------------------------------------------
+* Loops: run 1 closed with injection, run 2 outputs driven
+* ------------------------------------------------------------------------------
+
+* path A amplifies: SB high, path B samples on SBE, DAC at MID
+xa1 oa1p oa1n lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo loop inj_a=1u
+xa2 oa2p oa2n lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo loop drive_diff=1 cdrv=1
+xb1 ob1p ob1n hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi lo lo hi hi lo loop inj_b=1u
+xb2 ob2p ob2n hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi lo lo hi hi lo loop drive_diff=1 cdrv=1
+xs1 os1p os1n lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo loop_small inj_a=1u
+xs2 os2p os2n lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo loop_small drive_diff=1 cdrv=1
+xc1 oc1p oc1n lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo loop inj_cm=1u
+xc2 oc2p oc2n lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo loop drive_cm=1 cdrv=1
+
+.control
+op
+
+* ------------------------------------------------------------------------------
+* Operating point of every DUT
+* ------------------------------------------------------------------------------
+
+let cm_err = 0
+let diff = 0
+foreach dut a1 a2 b1 b2 s1 s2 c1 c2
+  let vsp = v(x{$dut}.xdut.sump)
+  let vsn = v(x{$dut}.xdut.sumn)
+  let vop = v(o{$dut}p)
+  let von = v(o{$dut}n)
+  let err = abs(vsp - 0.9)
+  if abs(vsn - 0.9) > err
+    let err = abs(vsn - 0.9)
+  end
+  if abs((vop + von) / 2 - 0.9) > err
+    let err = abs((vop + von) / 2 - 0.9)
+  end
+  if err > cm_err
+    let cm_err = err
+  end
+  if abs(vop - von) > diff
+    let diff = abs(vop - von)
+  end
+end
+let op_cm_error_mv = 1000 * cm_err
+let op_diff_mv = 1000 * diff
+echo "op_cm_error_mv = $&op_cm_error_mv"
+echo "op_diff_mv = $&op_diff_mv"
+if (cm_err > 0.02) | (diff > 0.02)
+  echo "stability: operating point outside 0.90 +- 0.02 V CM or 20 mV differential, no phase margin taken"
+  quit 1
+end
+
+ac dec 20 1 20g
+
+* ------------------------------------------------------------------------------
+* Differential loops
+* ------------------------------------------------------------------------------
+
+* L = -A beta at the frequency where the loaded gain |A| = 2
+foreach pair a b s
+  let a = (v(o{$pair}1p) - v(o{$pair}1n)) / (v(x{$pair}1.xdut.sump) - v(x{$pair}1.xdut.sumn))
+  let bt = (v(x{$pair}2.xdut.sump) - v(x{$pair}2.xdut.sumn)) / (v(o{$pair}2p) - v(o{$pair}2n))
+  let loop = -a * bt
+  let amag = mag(a)
+  let ph = 180 / pi * cph(loop)
+  let ph = ph - 360 * floor((ph[0] + 180) / 360)
+  let fx = -1
+  let phx = -1000
+  meas ac fx when amag = 2 fall = 1
+  meas ac phx find ph at = fx
+  if (fx < 0) | (phx < -999)
+    echo "stability: no |A| = 2 crossing for loop $pair"
+    quit 1
+  end
+  let pm_{$pair} = 180 + phx
+  let fx_{$pair} = fx / 1e6
+  let gain_{$pair} = db(amag[0])
+  let beta_{$pair} = mag(bt[0])
+end
+echo "phase_margin_a_deg = $&pm_a"
+echo "phase_margin_b_deg = $&pm_b"
+echo "phase_margin_small_deg = $&pm_s"
+echo "a_cross_mhz = $&fx_a"
+echo "a_cross_b_mhz = $&fx_b"
+echo "a_cross_small_mhz = $&fx_s"
+echo "dc_gain_db = $&gain_a"
+echo "dc_gain_small_db = $&gain_s"
+
+* ------------------------------------------------------------------------------
+* CM loop through the SC CMFB
+* ------------------------------------------------------------------------------
+
+let acm = (v(oc1p) + v(oc1n)) / 2 / v(xc1.xdut.cmfb)
+let btcm = v(xc2.xdut.cmfb) / ((v(oc2p) + v(oc2n)) / 2)
+let lcm = -acm * btcm
+let lmag = mag(lcm)
+let ph = 180 / pi * cph(lcm)
+let ph = ph - 360 * floor((ph[0] + 180) / 360)
+let fcm = -1
+let phcm = -1000
+meas ac fcm when lmag = 1 fall = 1
+meas ac phcm find ph at = fcm
+if (fcm < 0) | (phcm < -999)
+  echo "stability: no unity crossing of the CM loop"
+  quit 1
+end
+let cm_pm = 180 + phcm
+let fcm_mhz = fcm / 1e6
+echo "cm_phase_margin_deg = $&cm_pm"
+echo "cm_cross_mhz = $&fcm_mhz"
+.endc
+.end

@@ -1,0 +1,180 @@
+# mdac and mdac_small: stage cores
+
+## 1 Design
+
+Each cell holds, flat in one schematic, a fully differential two-stage opamp, the path A and path B capacitor sets with their transmission-gate switches, the DAC switches and one switched-capacitor CMFB set per path. mdac serves stages 1 and 2 and mdac_small stages 3 and 4. The small cell has half the capacitance and half the opamp current, and the same ports.
+
+The opamp has an NMOS input pair (nfet_01v8_lvt) folded into PMOS cascodes, a common-source NMOS second stage with a PMOS load, and Miller compensation with a res_high_po nulling resistor in series with a cap_mim_m3_1 capacitor. An NMOS pair is used because the input common mode is 0.9 V: a PMOS pair would need about 1.6 V at its tail, which does not fit under 1.62 V. The low-Vt input devices leave about 0.2 V on the tail at ss.
+
+The common mode is held by two loops:
+
+- First stage: each folded-cascode sink is split into two devices whose gates are on s1p and s1n. The sinks therefore sense the first-stage output CM and hold it near one NMOS Vgs, which is also the bias of the output devices.
+- Output: the SC CMFB caps of the amplifying path sit between the outputs and the gate node of the PMOS loads (cmfb). While a path samples, its CMFB caps are charged between VCM and cmref.
+
+cmref comes from a replica of the output branch: a diode-connected PMOS at 1/12 of the load width, pulled down by two NMOS at 1/12 of the output device width with gates on s1p and s1n. The replica carries the current that the output stage carries, so the steady output CM error equals the replica's error in cmfb and not an amplified version of it.
+
+pfet_01v8_lvt is used for every PMOS in the opamp. At tt a pfet_01v8 of 10/0.3 um conducts only 2.7 uA at Vsg = 0.9 V, so it cannot serve as a load or a current source at 1.62 V. The switches use nfet_01v8_lvt and pfet_01v8 as required.
+
+Sampling is bottom-plate. While path A samples (SA high), the Cs and Cf bottom plates of each side are on INP or INN, the top plates are on VCM through a switch on SAE, and the path's CMFB caps are refreshed. While path A amplifies (SB high), its top plates are on the summing node of their side (sump for the P side, sumn for the N side), Cf is on the output of its own side, and Cs is on VREFP, VCM or VREFN as chosen by UPA, MIDA and DNA. Path B is the mirror image with SA and SB exchanged.
+
+The opamp is never reset, but its summing nodes are equalized. While neither path amplifies (SA and SB both low, the non-overlap of about 0.8 ns at tt), two transmission-gate pairs in series short sump to sumn (MEQ1 to MEQ8). The summing nodes carry about 50 fF of their own (input pair gates, switch junctions, wire), and without the equalizer they kept a differential charge from the previous residue into the next amplification (section 8). The two series pairs are wired in opposite order, so the turn-off injection of each phase edge reaches both summing nodes equally.
+
+## 2 Ports
+
+The ports are listed below in symbol order, which is also the .subckt order.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground |
+| INP, INN | input | Stage input, sampled by the path that is in its sampling phase |
+| OUTP, OUTN | output | Residue 2 Vin - (d - 1) Vref |
+| VREFP, VREFN, VCM | input | DAC levels and CM reference |
+| IBIAS | input | The bias cell sinks 20 uA (tt) from this pin. Zero current turns the opamp off. |
+| SA, SAB, SB, SBB | input | Late phases with complements. SA: path A samples, path B amplifies. |
+| SAE, SAEB, SBE, SBEB | input | Early phases for the top-plate switches |
+| UPA ... DNBB | input | DAC switch enables of path A and B with complements, already gated with the amplifying phase |
+
+## 3 Device sizes
+
+The opamp devices of mdac are listed below. mdac_small has half the width of every device from M1 to M17 and half of Cc. The bias devices MB1 to MB10 are the same in both cells. Every length and width is in um.
+
+| Device | Type | W / L | Current at tt | Reason |
+|---|---|---|---|---|
+| MB1 | pfet_01v8_lvt | 3 / 0.5 | 20 uA | IBIAS diode, the reference of every PMOS source |
+| MB2, MB4 | pfet_01v8_lvt | 3 / 0.5 | 20 uA | Mirrors feeding the NMOS bias and the NMOS cascode bias |
+| MB3 | nfet_01v8 | 4 / 0.5 | 20 uA | NMOS bias diode |
+| MB5 | nfet_01v8 | 0.42 / 1 | 20 uA | NMOS cascode bias, low density diode gives Vth plus about 2 Vov |
+| MB6 | nfet_01v8 | 4 / 0.5 | 20 uA | Pull-down for the PMOS cascode bias |
+| MB7 | pfet_01v8_lvt | 0.42 / 0.5 | 20 uA | PMOS cascode bias, puts the folding node 0.6 V below VDD |
+| MB8, MB10 | nfet_01v8 | 0.52 / 0.3 | 22 uA | Replica of M14 and M15, gates on s1p and s1n |
+| MB9 | pfet_01v8_lvt | 2.3 / 0.35 | 22 uA | Replica of the PMOS load, sets cmref |
+| M1, M2 | nfet_01v8_lvt | 8 / 0.3 | 81 uA | Input pair, gm/Id about 15 at ss so that GBW and slew rate both fit |
+| M3 | nfet_01v8 | 32 / 0.5 | 162 uA | Tail, 8 x IBIAS, wide so that it stays saturated on 0.2 V |
+| M4, M5 | pfet_01v8_lvt | 26.4 / 0.5 | 162 uA | Folding current sources, 8.8 x IBIAS, so each cascode keeps 0.6 of the tail current |
+| M6, M7 | pfet_01v8_lvt | 15 / 0.35 | 81 uA | PMOS cascodes |
+| M8, M9 | nfet_01v8 | 6 / 0.3 | 81 uA | NMOS cascodes |
+| M10 to M13 | nfet_01v8 | 2.8 / 0.3 | 40 uA | Split sinks that hold the first-stage CM |
+| M14, M15 | nfet_01v8 | 14 / 0.3 | 326 uA | Output devices, at the density of the sinks |
+| M16, M17 | pfet_01v8_lvt | 24 / 0.35 | 326 uA | Output loads, gate on the CMFB node |
+| RZP, RZN | res_high_po | 1 / 3 | | Nulling resistor, moves the right-half-plane zero past crossover |
+| CCP, CCN | cap_mim_m3_1 | 11.2 / 11.2 | | Miller capacitor, 250 fF |
+
+The capacitors and switches of one side of one path are listed below. Both sides of both paths are identical.
+
+| Device | Size | Reason |
+|---|---|---|
+| Cs, Cf | two cap_mim_m3_1 units of 5 x 5 um each (one unit in mdac_small) | 100 fF (50 fF), the plan's values |
+| CMFB cap | one 5 x 5 um unit | Keeps the output load low. The cmfb node has about 80 fF of gate capacitance. |
+| Input TGs (IS, IF) | nfet_01v8_lvt 4, pfet_01v8 10, L = 0.15 | Sampling bandwidth and Ron C spread |
+| Top plate to VCM (TV), top plate to summing node (TS), Cf to output (FB) | 4 and 8 | Low Ron at 0.9 V, small summing-node capacitance |
+| DAC (DU, DM, DD) | 3 and 6 | Ron times Cs far below the settling time constant |
+| CMFB switches (CO, CR, CA, CC) | 1 and 2 | Small charge injection into cmfb |
+| Summing-node equalizer (MEQ1 to MEQ8) | 2 and 2 (1 and 1 in mdac_small) | Settles the summing-node difference within 0.1 ns of the non-overlap. The PMOS halves balance the NMOS junction leakage, which otherwise moves the summing nodes by 18 mV against the stability bench's 10 Gohm paths. |
+
+Wire loads are estimated as 10 fF on each output and 3 fF on each summing node (Cw_outp, Cw_outn, Cw_sump, Cw_sumn).
+
+## 4 Operating point at tt
+
+The opamp draws 0.95 mA from VDD at tt, including the 20 uA taken through IBIAS. The node voltages below are from the stability bench's operating point with path A amplifying.
+
+| Node | Voltage |
+|---|---|
+| sump, sumn | 0.92 V |
+| OUTP, OUTN | 0.94 V |
+| tail | 0.19 V |
+| foldp, foldn | 1.19 V |
+| s1p, s1n | 0.87 V |
+| cmfb | 1.12 V |
+| cmref | 1.13 V |
+| pcas | 0.49 V |
+| ncas | 1.24 V |
+
+## 5 Measured figures
+
+The figures below are from the schematic at tt.
+
+| Figure | mdac | mdac_small | Command |
+|---|---|---|---|
+| Phase margin, path A, beta one half with the stage-2 load | 77.2 deg | 73.3 deg | `signoff sim signoff/snepa.toml stability --corner tt` |
+| Phase margin, path B | 77.2 deg | | same |
+| Frequency of abs(A) = 2 | 236 MHz | 224 MHz | same |
+| Loaded DC gain | 63.5 dB | 62.7 dB | same |
+| CM loop phase margin | 103 deg at 63 MHz | | same |
+| Operating point CM error | 12.7 mV | | same |
+| Residue error, path A and B (settling_a_pct, settling_b_pct) | 0.587 %, 0.618 % | | `signoff sim signoff/snepa.toml residue --corner tt` |
+| Residue error with ideal references, 50 ps maximum step | 0.37 mV | | scratch copy of the residue deck |
+| Supply current | 0.95 mA | | scratch operating point |
+
+The residue bench figure is almost entirely the reference drop described in section 8. Without it the error is 0.37 mV at the largest residue and does not depend on the previous residue.
+
+A transient of mdac alone with pulse phases of 100 ps edges, an ideal 20 uA bias and a second mdac as the load gives a different picture. There the residue of +-0.58 V is 5.4 to 5.9 mV too small in magnitude on every cycle. The output CM in that run settles at 0.924 V instead of 0.893 V in the residue bench, so the high output reaches 1.21 V, the PMOS loads leave saturation and the loop gain at full swing falls to about 280 (2.1 mV differential at the summing nodes). This is the static gain error of about 0.8 % seen in the first scratch checks. It follows the output CM, not the signal path, and belongs with the cmref open item. The same run gave the refreshed CMFB cap voltage of -0.234 V used in the stability bench (-0.254 V at full-scale residue) and a supply current of 0.90 mA per mdac.
+
+## 6 Stability bench
+
+benches/stability.sp holds eight copies of the DUT, each with its own supply, references through 50 ohm, a 20 uA bias sink and a stage-2 load. The load is a second mdac (mdac_small for the small cell) sampling the DUT output on path A, with two comparators on the same nodes at the stage thresholds and their clock held low. The phase pins are held at DC.
+
+Each loop is measured with two copies. In the first, an AC current is injected at the Cs bottom plates (for the CM loop, at the cmfb node), and A = v(out) / v(summing node) is read from the closed loop. In the second, the outputs are driven by a bench source through 1 F, so the operating point is not changed, and beta = v(summing node) / v(out) is read through the real switched network. The phase margin is 180 + phase(-A beta) at abs(A) = 2. For the CM loop it is taken at abs(L) = 1.
+
+Every switched node gets a bench-only DC path of 10 Gohm. Resistors are placed across each Cs and Cf. A plain resistor from cmfb to a fixed voltage would open the CM loop at DC, so each CMFB cap instead gets a source at its refreshed voltage in series with 10 Gohm. The bench stops without a phase margin when the summing nodes or the output CM are more than 20 mV from 0.90 V, or the differential output exceeds 20 mV.
+
+## 7 Design attempts and failures
+
+| Attempt | Result | Cause and fix |
+|---|---|---|
+| First sizing with pfet_01v8 loads and sources | cmref at 0.65 V, loads nearly off | pfet_01v8 has a threshold near 1 V at these sizes. Every opamp PMOS was changed to pfet_01v8_lvt. |
+| SC CMFB acting on the first-stage current sources | Positive CM feedback | The path from the sources through two inverting stages is non-inverting, and the SC network is non-inverting. The CMFB now drives the output loads, and the first stage holds its own CM with split sinks. |
+| cmref from a plain PMOS diode at 1/15 of the load | Output CM 67 mV high at tt | The output stage current depended on sink and output device drain voltages. cmref is now made by a replica of the output branch. |
+| Replica at 1/15 | No model for 0.415 um nfet_01v8 | Ratio changed to 1/12. |
+| Folding node at 1.45 V | Folding sources in triode, 143 uA instead of 176 uA | MB7 was made 0.42 / 0.5, which lowers pcas to 0.49 V. |
+| Stability bench with all eight copies | Operating point takes about 80 s with gmin stepping | Accepted for now. The whole bench runs in about 100 s. |
+| Residue with alternating full-scale input | 0.93 % at tt, the residue remembers about 1 % of the previous residue | Differential charge left on the summing nodes between paths. An equalizer now shorts sump to sumn in the non-overlap (section 8). |
+| Equalizer of NMOS devices only | Stability bench refused at tt, CM error 21.3 mV | Junction leakage of the added NMOS moved the summing nodes to 0.886 V against the bench's 10 Gohm paths. PMOS halves were added, and the summing nodes are back at 0.904 V. |
+| Stability bench at ss and ff | Operating point check fails, CM error 107 mV (ss) and 104 mV (ff), no phase margin printed | The cmref replica tracks the output branch only at tt, since its drain voltages differ from the output branch's at the other corners. Not fixed yet. |
+
+## 8 Residue memory error
+
+### 8.1 Failure
+
+The residue bench gave 0.93 % on both paths at tt against the 0.5 % limit. The input alternates between +0.59 V and -0.59 V, so each amplification swings the output by 1.16 V. The output settled within 10 ns and the summing-node difference ended at 0.4 mV, yet the final residue of +-0.58 V was 11 to 12 mV too large in magnitude. At edge 12, where the input repeats its previous value, the error was -0.3 mV.
+
+### 8.2 Cause
+
+When the amplifying path's top-plate switches (TS) open on the late phase, the Cf switches (FB) of the same path and the stage-2 input switches open on the same edge. The output jumps by tens of millivolts with a sign and size set by the residue, because the turn-off injection of those transmission gates depends on the voltage they pass, and the jump reaches the summing nodes through Cf until TS is fully off. For the 0.8 ns of non-overlap the summing nodes then float about 18 mV apart, with the sign of the previous residue. When the other path's TS closes, the summing-node capacitance (about 50 fF per side) gives up that charge to its top plates, and the next residue moves by about 1 % of the previous output step, away from the previous residue.
+
+A second, static part comes from outside mdac. The ladder draws 74 uA from VREFP to VREFN, which drops 3.7 mV across each 50 ohm reference source, so the DAC works with 0.5925 V instead of 0.6 V. For d = 0 and d = 2 this makes the residue 7.5 mV too large in magnitude on every cycle.
+
+### 8.3 Fix
+
+The summing nodes are shorted to each other while neither path amplifies (MEQ1 to MEQ8, section 1). Their common mode still floats, which only moves the CM of the next amplification. The change does not touch the phases, the opamp or the switch sizes, and the phase margins moved by about 1 degree.
+
+### 8.4 Attempts
+
+The attempts below were made at tt. Scratch runs used `ngspice -b` on copies of the decks under /tmp. The copies of the residue deck ran with a maximum step of 50 ps, except the ladder run, which kept the bench's own step. Errors are the final residue minus 2 Vin - (d - 1) Vref, for +0.58 V and -0.58 V residues in steady alternation, and at edge 12.
+
+| Attempt | Steady error (mV) | Edge 12 (mV) | Command |
+|---|---|---|---|
+| Residue bench as it was | +11.1, -11.1 (0.93 %) | -0.5 | `signoff sim signoff/snepa.toml residue --corner tt` |
+| Residue deck with internal nodes saved | +12.1, -10.9 | -0.3 | scratch copy of the residue deck |
+| mdac alone, pulse phases, ideal bias, alternating and repeated input | -6.4, +6.5 alternating, -4.9 repeated | | scratch deck |
+| Residue deck, references without source resistance | +3.4, -4.5 | +6.9 | scratch copy of the residue deck |
+| Residue deck, ideal 20 uA into IBIAS | +12.2, -11.0 | -0.1 | scratch copy of the residue deck |
+| TS switches on the early phases (SAE, SBE) | +6.6, -6.0 | -5.4 | scratch copy of the residue deck |
+| Summing-node equalizer of NMOS devices | +5.6, -5.9 | -5.8 | scratch copy of the residue deck |
+| Same, in the residue bench | 0.418 %, 0.407 % | | `signoff sim signoff/snepa.toml residue --corner tt` |
+| Equalizer of transmission gates (kept) | +7.4, -7.3 | -7.6 | scratch copy of the residue deck |
+| Same, references without source resistance | -0.37, +0.21 | +0.17 | scratch copy of the residue deck |
+| Same, in the residue bench | 0.587 %, 0.618 % | | `signoff sim signoff/snepa.toml residue --corner tt` |
+| Same, ladder segments ten times longer (7.4 uA) | +1.1, -0.9 (0.073 %, 0.100 %) | -1.2 | scratch copy of the residue deck and cells |
+
+The ideal-reference run separates the two parts. Its steady and edge-12 errors fit a memory of 0.97 % of the previous output step, and the reference drop adds 7.5 mV to every full-scale residue. The bias cell and the clock phases were ruled out by the ideal-bias run and by the floating summing-node voltages, which were set on the TS opening edge and stayed constant through the non-overlap.
+
+Switching TS on the early phases also removed most of the memory (0.6 mV left) but was not kept, because it opens the loop on the same edge on which stage 2 samples the residue. The NMOS-only equalizer gave a better bench figure only because its own -1.8 mV error cancelled part of the reference drop.
+
+## 9 Open items
+
+- Operating point at ss and ff: the output CM of the SC CMFB moves by up to about 0.1 V, so the stability bench refuses both corners.
+- DC gain (63.5 dB at tt) is below the 64 dB budget, and GBW, slew rate and gain have not been measured at ss.
+- The Ron C spread of the input switches at ss has not been checked. pfet_01v8 has a threshold near 1 V, so the 0.9 V input range at 1.62 V is a concern.
+- The residue bench steps at up to 0.5 ns. Its figures differ from runs at 50 ps by up to 1 mV.
+- The residue bench misses its limit by the reference drop of 7.5 mV, which is set by the ladder current through the 50 ohm reference sources and not by mdac.
+- The output CM depends on the phase edges (0.893 V in the residue bench, 0.924 V with pulse phases). At 0.924 V the loop gain at full swing falls to about 280, which costs 0.8 % of the residue.
