@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {ladder.sch  -  threshold ladder with power-down switches} -400 -520 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MTOP L=0.15 W=300 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MTOP L=0.15 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VREFP}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=TOP}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=PD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VREFP}
-T {top switch, well on VREFP, Ron near 25 ohm} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=MBOT L=0.15 W=56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {top switch, well on VREFP, Ron near 125 ohm} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=MBOT L=0.15 W=11.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=BOT}
 C {lab_pin.sym} 380 30 0 0 {name=l6 lab=VREFN}
 C {lab_pin.sym} 340 0 0 0 {name=l7 lab=PDB}
@@ -28,37 +28,37 @@ C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=PDB}
 C {lab_pin.sym} 1100 30 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 1060 0 0 0 {name=l15 lab=PD}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=R1 W=1 L=1.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=R1 W=1 L=9.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 -30 0 0 {name=l17 lab=T1}
 C {lab_pin.sym} 1440 30 0 0 {name=l18 lab=BOT}
 C {lab_pin.sym} 1420 0 0 0 {name=l19 lab=VSS}
-T {end segment 25 ohm short, takes up the switch Ron} 1480 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R2 W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
+T {end segment 125 ohm short, takes up the switch Ron} 1480 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R2 W=1 L=9.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l20 lab=T2}
 C {lab_pin.sym} 1800 30 0 0 {name=l21 lab=T1}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=VSS}
-T {1 kohm segment, 75 uA from the references} 1840 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 0 0 0 {name=R3 W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
+T {5 kohm segment, 15 uA, 0.75 mV across each 50 ohm reference source} 1840 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2160 0 0 0 {name=R3 W=1 L=9.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2160 -30 0 0 {name=l23 lab=T3}
 C {lab_pin.sym} 2160 30 0 0 {name=l24 lab=T2}
 C {lab_pin.sym} 2140 0 0 0 {name=l25 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2520 0 0 0 {name=R4 W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 0 0 0 {name=R4 W=1 L=9.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2520 -30 0 0 {name=l26 lab=T4}
 C {lab_pin.sym} 2520 30 0 0 {name=l27 lab=T3}
 C {lab_pin.sym} 2500 0 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=R5 W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=R5 W=1 L=9.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 230 0 0 {name=l29 lab=T5}
 C {lab_pin.sym} 0 290 0 0 {name=l30 lab=T4}
 C {lab_pin.sym} -20 260 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 360 260 0 0 {name=R6 W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 260 0 0 {name=R6 W=1 L=9.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 360 230 0 0 {name=l32 lab=T6}
 C {lab_pin.sym} 360 290 0 0 {name=l33 lab=T5}
 C {lab_pin.sym} 340 260 0 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=R7 W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=R7 W=1 L=9.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 230 0 0 {name=l35 lab=T7}
 C {lab_pin.sym} 720 290 0 0 {name=l36 lab=T6}
 C {lab_pin.sym} 700 260 0 0 {name=l37 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1080 260 0 0 {name=R8 W=1 L=1.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 260 0 0 {name=R8 W=1 L=9.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 230 0 0 {name=l38 lab=TOP}
 C {lab_pin.sym} 1080 290 0 0 {name=l39 lab=T7}
 C {lab_pin.sym} 1060 260 0 0 {name=l40 lab=VSS}
