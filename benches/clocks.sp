@@ -190,6 +190,9 @@ end
 meas tran iavg avg i(vsup) from=60n to=260n > /dev/null
 let clock_ma = -iavg * 1000
 echo "supply_ma = $&clock_ma"
+
+* CPU record for the simulation-time table
+rusage time
 .endc
 
 .end

@@ -69,6 +69,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata convert.txt clk vin d0 d1 d2 d3 d4 d5
+
+* CPU record for the simulation-time table
+rusage time
 .endc
 
 .end

@@ -48,6 +48,9 @@ let supply_ua = -1e6 * supply_avg
 let reference_ua = 1e6 * (abs(refp_avg) + abs(refn_avg) + abs(cm_avg))
 echo "supply_ua = $&supply_ua"
 echo "reference_ua = $&reference_ua"
+
+* CPU record for the simulation-time table
+rusage time
 .endc
 
 .end

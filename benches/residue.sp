@@ -88,6 +88,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata residue.txt clk vin res pa
+
+* CPU record for the simulation-time table
+rusage time
 .endc
 
 .end

@@ -111,6 +111,9 @@ echo "start_us = $&start_us"
 echo "ib_fast_ua = $&ib_fast_ua"
 echo "ib_slow_ua = $&ib_slow_ua"
 echo "ib_pd_ua = $&ib_pd_ua"
+
+* CPU record for the simulation-time table
+rusage time
 .endc
 
 .end

@@ -208,6 +208,9 @@ else
   let decision_ns = max(dr, df) * 1e9
   echo "decision_ns = $&decision_ns"
 end
+
+* CPU record for the simulation-time table
+rusage time
 .endc
 
 .end

@@ -113,6 +113,9 @@ let d3 = v(d3)
 let d4 = v(d4)
 let d5 = v(d5)
 wrdata wake_high.txt clk vin pd d0 d1 d2 d3 d4 d5
+
+* CPU record for the simulation-time table
+rusage time
 .endc
 
 .end

@@ -1,0 +1,97 @@
+# ------------------------------------------------------------------------------
+# simulation_time.tcl  -  CPU time table of the benches at one corner
+# ------------------------------------------------------------------------------
+
+# Reads the run folders of a whole sign-off run and writes the table of
+# doc/simulation_time.md to standard output. Every bench must have a run at
+# the corner, or the script fails.
+
+set runs   [lindex $argv 0]
+set corner [lindex $argv 1]
+if {$runs eq "" || $corner eq ""} {
+    puts stderr "usage: tclsh tcl/simulation_time.tcl RUN_FOLDER CORNER"
+    exit 2
+}
+
+# Benches that simulate the whole converter
+set whole {convert ramp wake powerdown}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc seconds {value} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([0-9.eE+-]+?)([fpnum]?)s?$} $value -> number unit]} {
+        error "cannot read the time $value"
+    }
+    if {$unit eq ""} {
+        return $number
+    }
+    return [expr {$number * [dict get $scale [string tolower $unit]]}]
+}
+
+# Simulated time: the stop time of every transient analysis, times the number
+# of runs that the control block makes.
+proc simulated {deck} {
+    set total 0.0
+    set stops {}
+    foreach line [split $deck "\n"] {
+        if {[regexp -nocase {^\s*\.?tran\s+(\S+)\s+(\S+)} $line -> step stop]} {
+            if {[string match {$*} $stop]} {
+                continue
+            }
+            lappend stops [seconds $stop]
+        }
+    }
+    if {[llength $stops] == 0 && [regexp {set record = (\S+)} $deck -> record]} {
+        lappend stops $record
+    }
+    if {[llength $stops] == 0} {
+        error "no transient stop time in the deck"
+    }
+    set runs [regexp -all -line {^\s*run\s*$} $deck]
+    set runs [expr {max(1, $runs)}]
+    return [expr {[lindex $stops 0] * $runs}]
+}
+
+set rows {}
+foreach folder [lsort [glob -nocomplain -directory [file join $runs spec] -type d *]] {
+    set bench [file tail $folder]
+    set log [file join $folder $corner run.log]
+    set deck [file join $folder $corner run.sp]
+    if {![file exists $log] || ![file exists $deck]} {
+        continue
+    }
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [read_file $log] -> cpu]} {
+        puts stderr "no analysis time in $log"
+        exit 1
+    }
+    lappend rows [list $bench $cpu [simulated [read_file $deck]]]
+}
+if {[llength $rows] == 0} {
+    puts stderr "no bench runs at $corner under $runs"
+    exit 1
+}
+
+puts "| Bench | CPU time (min) | Simulated time (us) | CPU-min per simulated us |"
+puts "|---|---|---|---|"
+set wholeCpu 0.0
+set wholeTime 0.0
+foreach row $rows {
+    lassign $row bench cpu time
+    set minutes [expr {$cpu / 60.0}]
+    puts [format "| %s | %.2f | %.3f | %.1f |" $bench $minutes [expr {$time * 1e6}] [expr {$minutes / ($time * 1e6)}]]
+    if {$bench in $whole} {
+        set wholeCpu [expr {$wholeCpu + $minutes}]
+        set wholeTime [expr {$wholeTime + $time * 1e6}]
+    }
+}
+if {$wholeTime > 0} {
+    puts ""
+    puts [format "Whole converter: %.1f CPU-min over %.2f simulated us, %.1f CPU-min per simulated us." \
+        $wholeCpu $wholeTime [expr {$wholeCpu / $wholeTime}]]
+}
