@@ -46,6 +46,9 @@ xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 
 .control
 set num_threads=1
+* XSPICE bridges cut trtol to 1 by default, which doubled the run time with
+* the same codes and power, so the default of 7 is kept.
+set xtrtol=7
 run
 
 * Power over the sixteen converted samples, edges 4 to 20

@@ -39,6 +39,7 @@ xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 meas tran supply_avg avg i(vsupply) from=100n to=200n
 meas tran refp_avg   avg i(vrefp)   from=100n to=200n

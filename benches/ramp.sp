@@ -45,6 +45,7 @@ xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 
 let vin = v(inp) - v(inn)

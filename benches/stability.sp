@@ -10,17 +10,25 @@
 * Refreshed CMFB cap voltage and bench-only DC paths
 * ------------------------------------------------------------------------------
 
-* Voltage across each CMFB cap (cmo - cmc) at the end of refresh. The tt
-* value is from a transient with running phases at mid-range residue, the
-* ss and ff values are VCM - cmref from the operating point.
-.param vcmfb_tt = -0.234
-.param vcmfb_ss = 0.063
-.param vcmfb_ff = -0.500
+* Voltage across each CMFB cap (cmo - cmc) at the end of refresh, taken from
+* a transient with pulse phases and full-scale residues at each corner. It
+* is VCM minus the servoed cmref, which moves with process, supply and
+* temperature, so the value is picked by the supply of the corner. At ss the
+* refresh switches pass VCM only weakly and the P and N caps end apart, so
+* their mean is used.
+.param vcmfb_tt = -0.246
+.param vcmfb_ss =  0.122
+.param vcmfb_ff = -0.584
 .param vcmfb = {vdd < 1.7 ? vcmfb_ss : (vdd > 1.9 ? vcmfb_ff : vcmfb_tt)}
 
 * 10 Gohm against 100 fF puts the DC-path corners near 160 Hz, six decades
 * below the loop crossover.
 .param rdc = 10g
+
+* The CMFB cap paths use 100 Mohm, because pA of junction leakage on cmfb at
+* 85 C drops tens of millivolts across 10 Gohm. Against 50 fF the corner is
+* still near 30 kHz.
+.param rcmfb = 100meg
 
 * ------------------------------------------------------------------------------
 * One DUT with its own supply, references, bias and stage-2 load
@@ -72,13 +80,13 @@ rcf_bn xdut.top_bn xdut.cf_bn {rdc}
 * loop at DC and leave the output CM undefined. Each CMFB cap gets its
 * refreshed voltage as a source in series with 10 Gohm instead.
 vcb_ap xdut.cmo_ap cb_ap {vcmfb}
-rcb_ap cb_ap xdut.cmc_ap {rdc}
+rcb_ap cb_ap xdut.cmc_ap {rcmfb}
 vcb_an xdut.cmo_an cb_an {vcmfb}
-rcb_an cb_an xdut.cmc_an {rdc}
+rcb_an cb_an xdut.cmc_an {rcmfb}
 vcb_bp xdut.cmo_bp cb_bp {vcmfb}
-rcb_bp cb_bp xdut.cmc_bp {rdc}
+rcb_bp cb_bp xdut.cmc_bp {rcmfb}
 vcb_bn xdut.cmo_bn cb_bn {vcmfb}
-rcb_bn cb_bn xdut.cmc_bn {rdc}
+rcb_bn cb_bn xdut.cmc_bn {rcmfb}
 
 * excitation
 iia_p 0 xdut.cs_ap dc 0 ac {inj_a}
@@ -131,13 +139,13 @@ rcs_bn xdut.top_bn xdut.cs_bn {rdc}
 rcf_bn xdut.top_bn xdut.cf_bn {rdc}
 
 vcb_ap xdut.cmo_ap cb_ap {vcmfb}
-rcb_ap cb_ap xdut.cmc_ap {rdc}
+rcb_ap cb_ap xdut.cmc_ap {rcmfb}
 vcb_an xdut.cmo_an cb_an {vcmfb}
-rcb_an cb_an xdut.cmc_an {rdc}
+rcb_an cb_an xdut.cmc_an {rcmfb}
 vcb_bp xdut.cmo_bp cb_bp {vcmfb}
-rcb_bp cb_bp xdut.cmc_bp {rdc}
+rcb_bp cb_bp xdut.cmc_bp {rcmfb}
 vcb_bn xdut.cmo_bn cb_bn {vcmfb}
-rcb_bn cb_bn xdut.cmc_bn {rdc}
+rcb_bn cb_bn xdut.cmc_bn {rcmfb}
 
 iia_p 0 xdut.cs_ap dc 0 ac {inj_a}
 iia_n xdut.cs_an 0 dc 0 ac {inj_a}
@@ -264,8 +272,5 @@ let cm_pm = 180 + phcm
 let fcm_mhz = fcm / 1e6
 echo "cm_phase_margin_deg = $&cm_pm"
 echo "cm_cross_mhz = $&fcm_mhz"
-
-* CPU record for the simulation-time table
-rusage time
 .endc
 .end

@@ -19,10 +19,11 @@ rrefn   refn_src refn 50
 vcm     cm_src   0 0.9
 rcm     cm_src   cm 50
 
-* ---- Clock, and PD released at 30 ns -----------------------------------------
+* ---- Clock, and PD released at 30 ns and again at 1130 ns --------------------
 vclk    clk_src  0 pulse(0 {vdd} 1n 100p 100p 8.2333n 16.6667n)
 rclk    clk_src  clk 50
-vpd     pd_src   0 pwl(0 {vdd} 29.5n {vdd} 30.5n 0)
+vpd     pd_src   0 pwl(0 {vdd} 29.5n {vdd} 30.5n 0 1079.5n 0 1080.5n {vdd}
++                      1129.5n {vdd} 1130.5n 0)
 rpd     pd_src   pd 1k
 
 * ---- Input at mid-bin of code 43 ---------------------------------------------
@@ -33,86 +34,191 @@ rinn    inn_src  inn 50
 
 xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 
-* ---- Starting state ------------------------------------------------------------
+* ------------------------------------------------------------------------------
+* Starting states
+* ------------------------------------------------------------------------------
 * After a long power-down the nets that PD leaves floating have leaked to a
-* rail. Run 1 starts them at VSS and run 2 at VDD.
-.param high = 0
-.param vfloat = {high * vdd}
+* rail. The record starts with them at VSS. During the second power-down,
+* bench-only switches pull them to VDD from 1100 to 1120 ns and then open,
+* because a second run after reset cannot restart the Icarus co-simulation.
 * stage 1
-.ic v(xdut.xanalog.r1p)={vfloat} v(xdut.xanalog.r1n)={vfloat} v(xdut.xanalog.xstage1.xcore.sump)={vfloat}
-.ic v(xdut.xanalog.xstage1.xcore.sumn)={vfloat} v(xdut.xanalog.xstage1.xcore.top_ap)={vfloat} v(xdut.xanalog.xstage1.xcore.top_an)={vfloat}
-.ic v(xdut.xanalog.xstage1.xcore.top_bp)={vfloat} v(xdut.xanalog.xstage1.xcore.top_bn)={vfloat} v(xdut.xanalog.xstage1.xcore.cs_ap)={vfloat}
-.ic v(xdut.xanalog.xstage1.xcore.cs_an)={vfloat} v(xdut.xanalog.xstage1.xcore.cs_bp)={vfloat} v(xdut.xanalog.xstage1.xcore.cs_bn)={vfloat}
-.ic v(xdut.xanalog.xstage1.xcore.cf_ap)={vfloat} v(xdut.xanalog.xstage1.xcore.cf_an)={vfloat} v(xdut.xanalog.xstage1.xcore.cf_bp)={vfloat}
-.ic v(xdut.xanalog.xstage1.xcore.cf_bn)={vfloat} v(xdut.xanalog.xstage1.xcore.cmo_ap)={vfloat} v(xdut.xanalog.xstage1.xcore.cmo_an)={vfloat}
-.ic v(xdut.xanalog.xstage1.xcore.cmo_bp)={vfloat} v(xdut.xanalog.xstage1.xcore.cmo_bn)={vfloat} v(xdut.xanalog.xstage1.xcore.cmc_ap)={vfloat}
-.ic v(xdut.xanalog.xstage1.xcore.cmc_an)={vfloat} v(xdut.xanalog.xstage1.xcore.cmc_bp)={vfloat} v(xdut.xanalog.xstage1.xcore.cmc_bn)={vfloat}
-.ic v(xdut.xanalog.xstage1.xcore.cmfb)={vfloat} v(xdut.xanalog.xstage1.xcore.s1p)={vfloat} v(xdut.xanalog.xstage1.xcore.s1n)={vfloat}
+.ic v(xdut.xanalog.r1p)=0 v(xdut.xanalog.r1n)=0 v(xdut.xanalog.xstage1.xcore.sump)=0
+.ic v(xdut.xanalog.xstage1.xcore.sumn)=0 v(xdut.xanalog.xstage1.xcore.top_ap)=0 v(xdut.xanalog.xstage1.xcore.top_an)=0
+.ic v(xdut.xanalog.xstage1.xcore.top_bp)=0 v(xdut.xanalog.xstage1.xcore.top_bn)=0 v(xdut.xanalog.xstage1.xcore.cs_ap)=0
+.ic v(xdut.xanalog.xstage1.xcore.cs_an)=0 v(xdut.xanalog.xstage1.xcore.cs_bp)=0 v(xdut.xanalog.xstage1.xcore.cs_bn)=0
+.ic v(xdut.xanalog.xstage1.xcore.cf_ap)=0 v(xdut.xanalog.xstage1.xcore.cf_an)=0 v(xdut.xanalog.xstage1.xcore.cf_bp)=0
+.ic v(xdut.xanalog.xstage1.xcore.cf_bn)=0 v(xdut.xanalog.xstage1.xcore.cmo_ap)=0 v(xdut.xanalog.xstage1.xcore.cmo_an)=0
+.ic v(xdut.xanalog.xstage1.xcore.cmo_bp)=0 v(xdut.xanalog.xstage1.xcore.cmo_bn)=0 v(xdut.xanalog.xstage1.xcore.cmc_ap)=0
+.ic v(xdut.xanalog.xstage1.xcore.cmc_an)=0 v(xdut.xanalog.xstage1.xcore.cmc_bp)=0 v(xdut.xanalog.xstage1.xcore.cmc_bn)=0
+.ic v(xdut.xanalog.xstage1.xcore.cmfb)=0 v(xdut.xanalog.xstage1.xcore.s1p)=0 v(xdut.xanalog.xstage1.xcore.s1n)=0
 * stage 2
-.ic v(xdut.xanalog.r2p)={vfloat} v(xdut.xanalog.r2n)={vfloat} v(xdut.xanalog.xstage2.xcore.sump)={vfloat}
-.ic v(xdut.xanalog.xstage2.xcore.sumn)={vfloat} v(xdut.xanalog.xstage2.xcore.top_ap)={vfloat} v(xdut.xanalog.xstage2.xcore.top_an)={vfloat}
-.ic v(xdut.xanalog.xstage2.xcore.top_bp)={vfloat} v(xdut.xanalog.xstage2.xcore.top_bn)={vfloat} v(xdut.xanalog.xstage2.xcore.cs_ap)={vfloat}
-.ic v(xdut.xanalog.xstage2.xcore.cs_an)={vfloat} v(xdut.xanalog.xstage2.xcore.cs_bp)={vfloat} v(xdut.xanalog.xstage2.xcore.cs_bn)={vfloat}
-.ic v(xdut.xanalog.xstage2.xcore.cf_ap)={vfloat} v(xdut.xanalog.xstage2.xcore.cf_an)={vfloat} v(xdut.xanalog.xstage2.xcore.cf_bp)={vfloat}
-.ic v(xdut.xanalog.xstage2.xcore.cf_bn)={vfloat} v(xdut.xanalog.xstage2.xcore.cmo_ap)={vfloat} v(xdut.xanalog.xstage2.xcore.cmo_an)={vfloat}
-.ic v(xdut.xanalog.xstage2.xcore.cmo_bp)={vfloat} v(xdut.xanalog.xstage2.xcore.cmo_bn)={vfloat} v(xdut.xanalog.xstage2.xcore.cmc_ap)={vfloat}
-.ic v(xdut.xanalog.xstage2.xcore.cmc_an)={vfloat} v(xdut.xanalog.xstage2.xcore.cmc_bp)={vfloat} v(xdut.xanalog.xstage2.xcore.cmc_bn)={vfloat}
-.ic v(xdut.xanalog.xstage2.xcore.cmfb)={vfloat} v(xdut.xanalog.xstage2.xcore.s1p)={vfloat} v(xdut.xanalog.xstage2.xcore.s1n)={vfloat}
+.ic v(xdut.xanalog.r2p)=0 v(xdut.xanalog.r2n)=0 v(xdut.xanalog.xstage2.xcore.sump)=0
+.ic v(xdut.xanalog.xstage2.xcore.sumn)=0 v(xdut.xanalog.xstage2.xcore.top_ap)=0 v(xdut.xanalog.xstage2.xcore.top_an)=0
+.ic v(xdut.xanalog.xstage2.xcore.top_bp)=0 v(xdut.xanalog.xstage2.xcore.top_bn)=0 v(xdut.xanalog.xstage2.xcore.cs_ap)=0
+.ic v(xdut.xanalog.xstage2.xcore.cs_an)=0 v(xdut.xanalog.xstage2.xcore.cs_bp)=0 v(xdut.xanalog.xstage2.xcore.cs_bn)=0
+.ic v(xdut.xanalog.xstage2.xcore.cf_ap)=0 v(xdut.xanalog.xstage2.xcore.cf_an)=0 v(xdut.xanalog.xstage2.xcore.cf_bp)=0
+.ic v(xdut.xanalog.xstage2.xcore.cf_bn)=0 v(xdut.xanalog.xstage2.xcore.cmo_ap)=0 v(xdut.xanalog.xstage2.xcore.cmo_an)=0
+.ic v(xdut.xanalog.xstage2.xcore.cmo_bp)=0 v(xdut.xanalog.xstage2.xcore.cmo_bn)=0 v(xdut.xanalog.xstage2.xcore.cmc_ap)=0
+.ic v(xdut.xanalog.xstage2.xcore.cmc_an)=0 v(xdut.xanalog.xstage2.xcore.cmc_bp)=0 v(xdut.xanalog.xstage2.xcore.cmc_bn)=0
+.ic v(xdut.xanalog.xstage2.xcore.cmfb)=0 v(xdut.xanalog.xstage2.xcore.s1p)=0 v(xdut.xanalog.xstage2.xcore.s1n)=0
 * stage 3
-.ic v(xdut.xanalog.r3p)={vfloat} v(xdut.xanalog.r3n)={vfloat} v(xdut.xanalog.xstage3.xcore.sump)={vfloat}
-.ic v(xdut.xanalog.xstage3.xcore.sumn)={vfloat} v(xdut.xanalog.xstage3.xcore.top_ap)={vfloat} v(xdut.xanalog.xstage3.xcore.top_an)={vfloat}
-.ic v(xdut.xanalog.xstage3.xcore.top_bp)={vfloat} v(xdut.xanalog.xstage3.xcore.top_bn)={vfloat} v(xdut.xanalog.xstage3.xcore.cs_ap)={vfloat}
-.ic v(xdut.xanalog.xstage3.xcore.cs_an)={vfloat} v(xdut.xanalog.xstage3.xcore.cs_bp)={vfloat} v(xdut.xanalog.xstage3.xcore.cs_bn)={vfloat}
-.ic v(xdut.xanalog.xstage3.xcore.cf_ap)={vfloat} v(xdut.xanalog.xstage3.xcore.cf_an)={vfloat} v(xdut.xanalog.xstage3.xcore.cf_bp)={vfloat}
-.ic v(xdut.xanalog.xstage3.xcore.cf_bn)={vfloat} v(xdut.xanalog.xstage3.xcore.cmo_ap)={vfloat} v(xdut.xanalog.xstage3.xcore.cmo_an)={vfloat}
-.ic v(xdut.xanalog.xstage3.xcore.cmo_bp)={vfloat} v(xdut.xanalog.xstage3.xcore.cmo_bn)={vfloat} v(xdut.xanalog.xstage3.xcore.cmc_ap)={vfloat}
-.ic v(xdut.xanalog.xstage3.xcore.cmc_an)={vfloat} v(xdut.xanalog.xstage3.xcore.cmc_bp)={vfloat} v(xdut.xanalog.xstage3.xcore.cmc_bn)={vfloat}
-.ic v(xdut.xanalog.xstage3.xcore.cmfb)={vfloat} v(xdut.xanalog.xstage3.xcore.s1p)={vfloat} v(xdut.xanalog.xstage3.xcore.s1n)={vfloat}
+.ic v(xdut.xanalog.r3p)=0 v(xdut.xanalog.r3n)=0 v(xdut.xanalog.xstage3.xcore.sump)=0
+.ic v(xdut.xanalog.xstage3.xcore.sumn)=0 v(xdut.xanalog.xstage3.xcore.top_ap)=0 v(xdut.xanalog.xstage3.xcore.top_an)=0
+.ic v(xdut.xanalog.xstage3.xcore.top_bp)=0 v(xdut.xanalog.xstage3.xcore.top_bn)=0 v(xdut.xanalog.xstage3.xcore.cs_ap)=0
+.ic v(xdut.xanalog.xstage3.xcore.cs_an)=0 v(xdut.xanalog.xstage3.xcore.cs_bp)=0 v(xdut.xanalog.xstage3.xcore.cs_bn)=0
+.ic v(xdut.xanalog.xstage3.xcore.cf_ap)=0 v(xdut.xanalog.xstage3.xcore.cf_an)=0 v(xdut.xanalog.xstage3.xcore.cf_bp)=0
+.ic v(xdut.xanalog.xstage3.xcore.cf_bn)=0 v(xdut.xanalog.xstage3.xcore.cmo_ap)=0 v(xdut.xanalog.xstage3.xcore.cmo_an)=0
+.ic v(xdut.xanalog.xstage3.xcore.cmo_bp)=0 v(xdut.xanalog.xstage3.xcore.cmo_bn)=0 v(xdut.xanalog.xstage3.xcore.cmc_ap)=0
+.ic v(xdut.xanalog.xstage3.xcore.cmc_an)=0 v(xdut.xanalog.xstage3.xcore.cmc_bp)=0 v(xdut.xanalog.xstage3.xcore.cmc_bn)=0
+.ic v(xdut.xanalog.xstage3.xcore.cmfb)=0 v(xdut.xanalog.xstage3.xcore.s1p)=0 v(xdut.xanalog.xstage3.xcore.s1n)=0
 * stage 4
-.ic v(xdut.xanalog.r4p)={vfloat} v(xdut.xanalog.r4n)={vfloat} v(xdut.xanalog.xstage4.xcore.sump)={vfloat}
-.ic v(xdut.xanalog.xstage4.xcore.sumn)={vfloat} v(xdut.xanalog.xstage4.xcore.top_ap)={vfloat} v(xdut.xanalog.xstage4.xcore.top_an)={vfloat}
-.ic v(xdut.xanalog.xstage4.xcore.top_bp)={vfloat} v(xdut.xanalog.xstage4.xcore.top_bn)={vfloat} v(xdut.xanalog.xstage4.xcore.cs_ap)={vfloat}
-.ic v(xdut.xanalog.xstage4.xcore.cs_an)={vfloat} v(xdut.xanalog.xstage4.xcore.cs_bp)={vfloat} v(xdut.xanalog.xstage4.xcore.cs_bn)={vfloat}
-.ic v(xdut.xanalog.xstage4.xcore.cf_ap)={vfloat} v(xdut.xanalog.xstage4.xcore.cf_an)={vfloat} v(xdut.xanalog.xstage4.xcore.cf_bp)={vfloat}
-.ic v(xdut.xanalog.xstage4.xcore.cf_bn)={vfloat} v(xdut.xanalog.xstage4.xcore.cmo_ap)={vfloat} v(xdut.xanalog.xstage4.xcore.cmo_an)={vfloat}
-.ic v(xdut.xanalog.xstage4.xcore.cmo_bp)={vfloat} v(xdut.xanalog.xstage4.xcore.cmo_bn)={vfloat} v(xdut.xanalog.xstage4.xcore.cmc_ap)={vfloat}
-.ic v(xdut.xanalog.xstage4.xcore.cmc_an)={vfloat} v(xdut.xanalog.xstage4.xcore.cmc_bp)={vfloat} v(xdut.xanalog.xstage4.xcore.cmc_bn)={vfloat}
-.ic v(xdut.xanalog.xstage4.xcore.cmfb)={vfloat} v(xdut.xanalog.xstage4.xcore.s1p)={vfloat} v(xdut.xanalog.xstage4.xcore.s1n)={vfloat}
+.ic v(xdut.xanalog.r4p)=0 v(xdut.xanalog.r4n)=0 v(xdut.xanalog.xstage4.xcore.sump)=0
+.ic v(xdut.xanalog.xstage4.xcore.sumn)=0 v(xdut.xanalog.xstage4.xcore.top_ap)=0 v(xdut.xanalog.xstage4.xcore.top_an)=0
+.ic v(xdut.xanalog.xstage4.xcore.top_bp)=0 v(xdut.xanalog.xstage4.xcore.top_bn)=0 v(xdut.xanalog.xstage4.xcore.cs_ap)=0
+.ic v(xdut.xanalog.xstage4.xcore.cs_an)=0 v(xdut.xanalog.xstage4.xcore.cs_bp)=0 v(xdut.xanalog.xstage4.xcore.cs_bn)=0
+.ic v(xdut.xanalog.xstage4.xcore.cf_ap)=0 v(xdut.xanalog.xstage4.xcore.cf_an)=0 v(xdut.xanalog.xstage4.xcore.cf_bp)=0
+.ic v(xdut.xanalog.xstage4.xcore.cf_bn)=0 v(xdut.xanalog.xstage4.xcore.cmo_ap)=0 v(xdut.xanalog.xstage4.xcore.cmo_an)=0
+.ic v(xdut.xanalog.xstage4.xcore.cmo_bp)=0 v(xdut.xanalog.xstage4.xcore.cmo_bn)=0 v(xdut.xanalog.xstage4.xcore.cmc_ap)=0
+.ic v(xdut.xanalog.xstage4.xcore.cmc_an)=0 v(xdut.xanalog.xstage4.xcore.cmc_bp)=0 v(xdut.xanalog.xstage4.xcore.cmc_bn)=0
+.ic v(xdut.xanalog.xstage4.xcore.cmfb)=0 v(xdut.xanalog.xstage4.xcore.s1p)=0 v(xdut.xanalog.xstage4.xcore.s1n)=0
 
-.tran 0.5n 1.08u uic
+* stage 1
+sforce1   xdut.xanalog.r1p                     rail force 0 bench_switch
+sforce2   xdut.xanalog.r1n                     rail force 0 bench_switch
+sforce3   xdut.xanalog.xstage1.xcore.sump      rail force 0 bench_switch
+sforce4   xdut.xanalog.xstage1.xcore.sumn      rail force 0 bench_switch
+sforce5   xdut.xanalog.xstage1.xcore.top_ap    rail force 0 bench_switch
+sforce6   xdut.xanalog.xstage1.xcore.top_an    rail force 0 bench_switch
+sforce7   xdut.xanalog.xstage1.xcore.top_bp    rail force 0 bench_switch
+sforce8   xdut.xanalog.xstage1.xcore.top_bn    rail force 0 bench_switch
+sforce9   xdut.xanalog.xstage1.xcore.cs_ap     rail force 0 bench_switch
+sforce10  xdut.xanalog.xstage1.xcore.cs_an     rail force 0 bench_switch
+sforce11  xdut.xanalog.xstage1.xcore.cs_bp     rail force 0 bench_switch
+sforce12  xdut.xanalog.xstage1.xcore.cs_bn     rail force 0 bench_switch
+sforce13  xdut.xanalog.xstage1.xcore.cf_ap     rail force 0 bench_switch
+sforce14  xdut.xanalog.xstage1.xcore.cf_an     rail force 0 bench_switch
+sforce15  xdut.xanalog.xstage1.xcore.cf_bp     rail force 0 bench_switch
+sforce16  xdut.xanalog.xstage1.xcore.cf_bn     rail force 0 bench_switch
+sforce17  xdut.xanalog.xstage1.xcore.cmo_ap    rail force 0 bench_switch
+sforce18  xdut.xanalog.xstage1.xcore.cmo_an    rail force 0 bench_switch
+sforce19  xdut.xanalog.xstage1.xcore.cmo_bp    rail force 0 bench_switch
+sforce20  xdut.xanalog.xstage1.xcore.cmo_bn    rail force 0 bench_switch
+sforce21  xdut.xanalog.xstage1.xcore.cmc_ap    rail force 0 bench_switch
+sforce22  xdut.xanalog.xstage1.xcore.cmc_an    rail force 0 bench_switch
+sforce23  xdut.xanalog.xstage1.xcore.cmc_bp    rail force 0 bench_switch
+sforce24  xdut.xanalog.xstage1.xcore.cmc_bn    rail force 0 bench_switch
+sforce25  xdut.xanalog.xstage1.xcore.cmfb      rail force 0 bench_switch
+sforce26  xdut.xanalog.xstage1.xcore.s1p       rail force 0 bench_switch
+sforce27  xdut.xanalog.xstage1.xcore.s1n       rail force 0 bench_switch
+* stage 2
+sforce28  xdut.xanalog.r2p                     rail force 0 bench_switch
+sforce29  xdut.xanalog.r2n                     rail force 0 bench_switch
+sforce30  xdut.xanalog.xstage2.xcore.sump      rail force 0 bench_switch
+sforce31  xdut.xanalog.xstage2.xcore.sumn      rail force 0 bench_switch
+sforce32  xdut.xanalog.xstage2.xcore.top_ap    rail force 0 bench_switch
+sforce33  xdut.xanalog.xstage2.xcore.top_an    rail force 0 bench_switch
+sforce34  xdut.xanalog.xstage2.xcore.top_bp    rail force 0 bench_switch
+sforce35  xdut.xanalog.xstage2.xcore.top_bn    rail force 0 bench_switch
+sforce36  xdut.xanalog.xstage2.xcore.cs_ap     rail force 0 bench_switch
+sforce37  xdut.xanalog.xstage2.xcore.cs_an     rail force 0 bench_switch
+sforce38  xdut.xanalog.xstage2.xcore.cs_bp     rail force 0 bench_switch
+sforce39  xdut.xanalog.xstage2.xcore.cs_bn     rail force 0 bench_switch
+sforce40  xdut.xanalog.xstage2.xcore.cf_ap     rail force 0 bench_switch
+sforce41  xdut.xanalog.xstage2.xcore.cf_an     rail force 0 bench_switch
+sforce42  xdut.xanalog.xstage2.xcore.cf_bp     rail force 0 bench_switch
+sforce43  xdut.xanalog.xstage2.xcore.cf_bn     rail force 0 bench_switch
+sforce44  xdut.xanalog.xstage2.xcore.cmo_ap    rail force 0 bench_switch
+sforce45  xdut.xanalog.xstage2.xcore.cmo_an    rail force 0 bench_switch
+sforce46  xdut.xanalog.xstage2.xcore.cmo_bp    rail force 0 bench_switch
+sforce47  xdut.xanalog.xstage2.xcore.cmo_bn    rail force 0 bench_switch
+sforce48  xdut.xanalog.xstage2.xcore.cmc_ap    rail force 0 bench_switch
+sforce49  xdut.xanalog.xstage2.xcore.cmc_an    rail force 0 bench_switch
+sforce50  xdut.xanalog.xstage2.xcore.cmc_bp    rail force 0 bench_switch
+sforce51  xdut.xanalog.xstage2.xcore.cmc_bn    rail force 0 bench_switch
+sforce52  xdut.xanalog.xstage2.xcore.cmfb      rail force 0 bench_switch
+sforce53  xdut.xanalog.xstage2.xcore.s1p       rail force 0 bench_switch
+sforce54  xdut.xanalog.xstage2.xcore.s1n       rail force 0 bench_switch
+* stage 3
+sforce55  xdut.xanalog.r3p                     rail force 0 bench_switch
+sforce56  xdut.xanalog.r3n                     rail force 0 bench_switch
+sforce57  xdut.xanalog.xstage3.xcore.sump      rail force 0 bench_switch
+sforce58  xdut.xanalog.xstage3.xcore.sumn      rail force 0 bench_switch
+sforce59  xdut.xanalog.xstage3.xcore.top_ap    rail force 0 bench_switch
+sforce60  xdut.xanalog.xstage3.xcore.top_an    rail force 0 bench_switch
+sforce61  xdut.xanalog.xstage3.xcore.top_bp    rail force 0 bench_switch
+sforce62  xdut.xanalog.xstage3.xcore.top_bn    rail force 0 bench_switch
+sforce63  xdut.xanalog.xstage3.xcore.cs_ap     rail force 0 bench_switch
+sforce64  xdut.xanalog.xstage3.xcore.cs_an     rail force 0 bench_switch
+sforce65  xdut.xanalog.xstage3.xcore.cs_bp     rail force 0 bench_switch
+sforce66  xdut.xanalog.xstage3.xcore.cs_bn     rail force 0 bench_switch
+sforce67  xdut.xanalog.xstage3.xcore.cf_ap     rail force 0 bench_switch
+sforce68  xdut.xanalog.xstage3.xcore.cf_an     rail force 0 bench_switch
+sforce69  xdut.xanalog.xstage3.xcore.cf_bp     rail force 0 bench_switch
+sforce70  xdut.xanalog.xstage3.xcore.cf_bn     rail force 0 bench_switch
+sforce71  xdut.xanalog.xstage3.xcore.cmo_ap    rail force 0 bench_switch
+sforce72  xdut.xanalog.xstage3.xcore.cmo_an    rail force 0 bench_switch
+sforce73  xdut.xanalog.xstage3.xcore.cmo_bp    rail force 0 bench_switch
+sforce74  xdut.xanalog.xstage3.xcore.cmo_bn    rail force 0 bench_switch
+sforce75  xdut.xanalog.xstage3.xcore.cmc_ap    rail force 0 bench_switch
+sforce76  xdut.xanalog.xstage3.xcore.cmc_an    rail force 0 bench_switch
+sforce77  xdut.xanalog.xstage3.xcore.cmc_bp    rail force 0 bench_switch
+sforce78  xdut.xanalog.xstage3.xcore.cmc_bn    rail force 0 bench_switch
+sforce79  xdut.xanalog.xstage3.xcore.cmfb      rail force 0 bench_switch
+sforce80  xdut.xanalog.xstage3.xcore.s1p       rail force 0 bench_switch
+sforce81  xdut.xanalog.xstage3.xcore.s1n       rail force 0 bench_switch
+* stage 4
+sforce82  xdut.xanalog.r4p                     rail force 0 bench_switch
+sforce83  xdut.xanalog.r4n                     rail force 0 bench_switch
+sforce84  xdut.xanalog.xstage4.xcore.sump      rail force 0 bench_switch
+sforce85  xdut.xanalog.xstage4.xcore.sumn      rail force 0 bench_switch
+sforce86  xdut.xanalog.xstage4.xcore.top_ap    rail force 0 bench_switch
+sforce87  xdut.xanalog.xstage4.xcore.top_an    rail force 0 bench_switch
+sforce88  xdut.xanalog.xstage4.xcore.top_bp    rail force 0 bench_switch
+sforce89  xdut.xanalog.xstage4.xcore.top_bn    rail force 0 bench_switch
+sforce90  xdut.xanalog.xstage4.xcore.cs_ap     rail force 0 bench_switch
+sforce91  xdut.xanalog.xstage4.xcore.cs_an     rail force 0 bench_switch
+sforce92  xdut.xanalog.xstage4.xcore.cs_bp     rail force 0 bench_switch
+sforce93  xdut.xanalog.xstage4.xcore.cs_bn     rail force 0 bench_switch
+sforce94  xdut.xanalog.xstage4.xcore.cf_ap     rail force 0 bench_switch
+sforce95  xdut.xanalog.xstage4.xcore.cf_an     rail force 0 bench_switch
+sforce96  xdut.xanalog.xstage4.xcore.cf_bp     rail force 0 bench_switch
+sforce97  xdut.xanalog.xstage4.xcore.cf_bn     rail force 0 bench_switch
+sforce98  xdut.xanalog.xstage4.xcore.cmo_ap    rail force 0 bench_switch
+sforce99  xdut.xanalog.xstage4.xcore.cmo_an    rail force 0 bench_switch
+sforce100 xdut.xanalog.xstage4.xcore.cmo_bp    rail force 0 bench_switch
+sforce101 xdut.xanalog.xstage4.xcore.cmo_bn    rail force 0 bench_switch
+sforce102 xdut.xanalog.xstage4.xcore.cmc_ap    rail force 0 bench_switch
+sforce103 xdut.xanalog.xstage4.xcore.cmc_an    rail force 0 bench_switch
+sforce104 xdut.xanalog.xstage4.xcore.cmc_bp    rail force 0 bench_switch
+sforce105 xdut.xanalog.xstage4.xcore.cmc_bn    rail force 0 bench_switch
+sforce106 xdut.xanalog.xstage4.xcore.cmfb      rail force 0 bench_switch
+sforce107 xdut.xanalog.xstage4.xcore.s1p       rail force 0 bench_switch
+sforce108 xdut.xanalog.xstage4.xcore.s1n       rail force 0 bench_switch
+
+vrail   rail     0 {vdd}
+vforce  force    0 pwl(0 0 1100n 0 1100.5n {vdd} 1119.5n {vdd} 1120n 0)
+.model bench_switch sw(vt={vdd / 2} vh=0.1 ron=100 roff=1e15)
+
+.tran 0.5n 2180n uic
 .save v(clk) v(inp) v(inn) v(pd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 
 .control
 set num_threads=1
+set xtrtol=7
+run
+let vin = v(inp) - v(inn)
+let clk = v(clk)
+let pd = v(pd)
+let d0 = v(d0)
+let d1 = v(d1)
+let d2 = v(d2)
+let d3 = v(d3)
+let d4 = v(d4)
+let d5 = v(d5)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-
-run
-let vin = v(inp) - v(inn)
-let clk = v(clk)
-let pd = v(pd)
-let d0 = v(d0)
-let d1 = v(d1)
-let d2 = v(d2)
-let d3 = v(d3)
-let d4 = v(d4)
-let d5 = v(d5)
-wrdata wake_low.txt clk vin pd d0 d1 d2 d3 d4 d5
-
-alterparam high = 1
-reset
-run
-let vin = v(inp) - v(inn)
-let clk = v(clk)
-let pd = v(pd)
-let d0 = v(d0)
-let d1 = v(d1)
-let d2 = v(d2)
-let d3 = v(d3)
-let d4 = v(d4)
-let d5 = v(d5)
-wrdata wake_high.txt clk vin pd d0 d1 d2 d3 d4 d5
+wrdata wake.txt clk vin pd d0 d1 d2 d3 d4 d5
 
 * CPU record for the simulation-time table
 rusage time

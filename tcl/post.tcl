@@ -73,44 +73,53 @@ proc ramp {dir latency first} {
     figure inl_lsb [adc::worst $inl]
 }
 
-# Two runs, started with the floating nodes at VSS and at VDD.
+# One record with two power-down releases: the first from floating nodes at
+# VSS, the second from floating nodes at VDD.
 proc wake {dir latency first} {
     set vdd [supply]
-    set times {}
-    set stray {}
-    foreach run {low high} {
-        set table [adc::read_table [file join $dir wake_$run.txt]]
-        set edges [adc::crossings $table clk [expr {$vdd / 2}] rise]
-        set releases [adc::crossings $table pd [expr {$vdd / 2}] fall]
-        if {[llength $releases] != 1} {
-            error "wake_$run: expected one PD release, found [llength $releases]"
-        }
-        set release [lindex $releases 0]
-        set expected [adc::ideal_code [adc::value_at $table vin [lindex $edges end]]]
+    set table [adc::read_table [file join $dir wake.txt]]
+    set edges [adc::crossings $table clk [expr {$vdd / 2}] rise]
+    set releases [adc::crossings $table pd [expr {$vdd / 2}] fall]
+    set entries [adc::crossings $table pd [expr {$vdd / 2}] rise]
+    if {[llength $releases] != 2} {
+        error "expected two PD releases, found [llength $releases]"
+    }
+    set end [lindex [dict get $table rows] end 0]
+    set expected [adc::ideal_code [adc::value_at $table vin [lindex $edges end]]]
 
-        set reads {}
-        set powerDownCode 0
-        foreach edge $edges {
+    set powerDownCode 0
+    foreach edge $edges {
+        if {[adc::value_at $table pd $edge] > $vdd / 2} {
             set code [adc::code_at $table $::bitNames $vdd $edge]
-            if {$edge < $release} {
-                set powerDownCode [expr {max($powerDownCode, $code)}]
-            } else {
-                lappend reads [list $edge $code]
+            set powerDownCode [expr {max($powerDownCode, $code)}]
+        }
+    }
+
+    set times {}
+    foreach start $releases run {low high} {
+        set stop $end
+        foreach entry $entries {
+            if {$entry > $start} {
+                set stop $entry
+                break
             }
         }
-        lappend stray $powerDownCode
-        figure pd_code_$run $powerDownCode %d
-
-        set time [adc::wake_time $reads $expected $release 1]
+        set reads {}
+        foreach edge $edges {
+            if {$edge > $start && $edge < $stop} {
+                lappend reads [list $edge [adc::code_at $table $::bitNames $vdd $edge]]
+            }
+        }
+        set time [adc::wake_time $reads $expected $start 1]
         if {$time eq ""} {
-            set end [lindex [dict get $table rows] end 0]
-            set time [expr {$end - $release}]
-            puts "wake_$run: codes never settled within 1 LSB of $expected; the figure is the record after release, a lower bound"
+            set time [expr {$stop - $start}]
+            puts "wake $run: codes never settled within 1 LSB of $expected before PD rose again; the figure is the time PD stayed low, a lower bound"
         }
         figure wakeup_${run}_us [expr {1e6 * $time}]
         lappend times [expr {1e6 * $time}]
     }
-    figure pd_code [adc::worst $stray] %d
+    figure expected_code $expected %d
+    figure pd_code $powerDownCode %d
     figure wakeup_us [adc::worst $times]
 }
 

@@ -279,3 +279,37 @@ test post-ramp "ramp figures are the worse path" -setup {
 } -cleanup {
     removeDirectory ramp_case
 } -result {0 {{missing_codes = 1}} {{missing_codes_odd = 0}}}
+
+# Record with a pd column: PD high for edges below 2 and from 8 to 9.
+proc wake_record {codes} {
+    set table [record [lrepeat [llength $codes] [expr {11.5 * $adc::lsb}]] $codes]
+    set rows {}
+    foreach row [dict get $table rows] {
+        set edge [expr {int(floor(([lindex $row 0] - 0.5e-9) / 10e-9))}]
+        set high [expr {$edge < 2 || ($edge >= 8 && $edge < 10)}]
+        lappend rows [linsert $row 3 [expr {$high ? 1.8 : 0.0}]]
+    }
+    dict set table names {time clk vin pd d0 d1 d2 d3 d4 d5}
+    dict set table rows $rows
+    return $table
+}
+
+test post-wake "each release is timed to its own settled codes" -setup {
+    set directory [makeDirectory wake_case]
+    write_record [file join $directory wake.txt] [wake_record {0 0 5 43 44 43 43 43 0 0 20 30 43 42 43 43}]
+} -body {
+    lassign [run_post wake $directory] status output
+    list $status [regexp -all -inline -line {^(wakeup_\w+|pd_code|expected_code) = .*$} $output]
+} -cleanup {
+    removeDirectory wake_case
+} -result {0 {{wakeup_low_us = 0.01055} wakeup_low_us {wakeup_high_us = 0.02055} wakeup_high_us {expected_code = 43} expected_code {pd_code = 0} pd_code {wakeup_us = 0.02055} wakeup_us}}
+
+test post-wake-stale "a code read while PD is high is reported" -setup {
+    set directory [makeDirectory wake_stale_case]
+    write_record [file join $directory wake.txt] [wake_record {0 0 43 43 43 43 43 43 43 0 43 43 43 43 43 43}]
+} -body {
+    lassign [run_post wake $directory] status output
+    list $status [regexp -inline -line {^pd_code = .*$} $output]
+} -cleanup {
+    removeDirectory wake_stale_case
+} -result {0 {{pd_code = 43}}}
