@@ -21,6 +21,12 @@
 .param vcmfb_ff = -0.584
 .param vcmfb = {vdd < 1.7 ? vcmfb_ss : (vdd > 1.9 ? vcmfb_ff : vcmfb_tt)}
 
+* mdac_small has its own cmref, about 20 mV below that of mdac
+.param vcmfbs_tt = -0.226
+.param vcmfbs_ss =  0.157
+.param vcmfbs_ff = -0.579
+.param vcmfbs = {vdd < 1.7 ? vcmfbs_ss : (vdd > 1.9 ? vcmfbs_ff : vcmfbs_tt)}
+
 * 10 Gohm against 100 fF puts the DC-path corners near 160 Hz, six decades
 * below the loop crossover.
 .param rdc = 10g
@@ -138,13 +144,13 @@ rcf_bp xdut.top_bp xdut.cf_bp {rdc}
 rcs_bn xdut.top_bn xdut.cs_bn {rdc}
 rcf_bn xdut.top_bn xdut.cf_bn {rdc}
 
-vcb_ap xdut.cmo_ap cb_ap {vcmfb}
+vcb_ap xdut.cmo_ap cb_ap {vcmfbs}
 rcb_ap cb_ap xdut.cmc_ap {rcmfb}
-vcb_an xdut.cmo_an cb_an {vcmfb}
+vcb_an xdut.cmo_an cb_an {vcmfbs}
 rcb_an cb_an xdut.cmc_an {rcmfb}
-vcb_bp xdut.cmo_bp cb_bp {vcmfb}
+vcb_bp xdut.cmo_bp cb_bp {vcmfbs}
 rcb_bp cb_bp xdut.cmc_bp {rcmfb}
-vcb_bn xdut.cmo_bn cb_bn {vcmfb}
+vcb_bn xdut.cmo_bn cb_bn {vcmfbs}
 rcb_bn cb_bn xdut.cmc_bn {rcmfb}
 
 iia_p 0 xdut.cs_ap dc 0 ac {inj_a}

@@ -56,8 +56,10 @@ fix and the test or run that covers it.
        latch is fast, giving 16 LSB errors that a zero-delay bridge hides.
      - Blocks function
      - The DEC captures on the falling edge of its clock, mid-way between
-       strobes. Bridge delays are set to the DEC input buffer, not 0 or 1 ns.
-     - convert and ramp benches through d_cosim
+       strobes, 6.5 to 7.5 ns after the comparators decide. The bridge delays
+       stand for the DEC input buffers (0.15 ns), not 0 or 1 ns.
+     - convert and ramp benches through d_cosim with the comparators'
+       own decision times
    * - R6
      - The DEC had no reset, so its registers start unknown and stale samples
        leak out after wake-up.
@@ -86,7 +88,9 @@ fix and the test or run that covers it.
      - Can block CI
      - 10 CPU-min per us budget, decks start from their own .ic values, the
        measured rate is recorded.
-     - doc/simulation_time.md, from the benches at tt
+     - doc/simulation_time.md, from the benches at tt. The XSPICE bridges cut
+       ngspice's trtol to 1, which doubled the run time, so the converter
+       decks keep 7.
    * - R10
      - A loop read at beta 0.42 hides 5 degrees of margin at beta 0.5.
      - Blocks phase margin rows
@@ -105,9 +109,10 @@ fix and the test or run that covers it.
      - The wake bench started from nodes still near 0.9 V and judged against
        the last code, so neither a latched opamp nor a stuck converter failed.
      - Blocks wakeup
-     - Two runs, with the floating nodes set to VSS and then to VDD, judged
+     - Two releases in one record, the first with the floating nodes at VSS
+       and the second with them pulled to VDD during power-down, judged
        against the ideal code of the DC input.
-     - wake bench (wakeup_low_us, wakeup_high_us)
+     - wake bench (wakeup_low_us, wakeup_high_us, pd_code)
    * - S3
      - One sample per ramp step gives path A only k + 0.25 LSB and path B only
        k + 0.75 LSB, so a code missing in one path is hidden by the other.

@@ -11,7 +11,7 @@ The common mode is held by two loops:
 - First stage: each folded-cascode sink is split into two devices whose gates are on s1p and s1n. The sinks therefore sense the first-stage output CM and hold it near one NMOS Vgs, which is also the bias of the output devices.
 - Output: the SC CMFB caps of the amplifying path sit between the outputs and the gate node of the PMOS loads (cmfb). While a path samples, its CMFB caps are charged between VCM and cmref.
 
-cmref comes from a replica of the output branch: a diode-connected PMOS at 1/12 of the load width, pulled down by two NMOS at 1/12 of the output device width with gates on s1p and s1n. The replica carries the current that the output stage carries, so the steady output CM error equals the replica's error in cmfb and not an amplified version of it.
+The SC CMFB is a level shift, so the output CM equals VCM plus the difference between the load gate voltage that the output branch needs and cmref. cmref therefore comes from a servoed replica of one output unit per side. Two NMOS units with gates on s1p and s1n and two PMOS load units with gates on cmref share the drain node repd, and a small OTA (MC1 to MC5) drives cmref until repd equals VCM. The replica then sees exactly the gate, drain and supply voltages of the output branch at VCM, at every corner. The output devices M14 to M17 are built from the same unit instances as the replica, because a W = 14 um device with nf = 4 and a single narrow device of the same density differ by up to 17 % in current in this model set. CRC (0.5 pF) from cmref to repd is the Miller capacitor of the servo and puts the servo crossover, by hand estimate, near 10 MHz, far below the CM loop. It also holds cmref against the charge of the CMFB caps at each refresh.
 
 pfet_01v8_lvt is used for every PMOS in the opamp. At tt a pfet_01v8 of 10/0.3 um conducts only 2.7 uA at Vsg = 0.9 V, so it cannot serve as a load or a current source at 1.62 V. The switches use nfet_01v8_lvt and pfet_01v8 as required.
 
@@ -36,7 +36,7 @@ The ports are listed below in symbol order, which is also the .subckt order.
 
 ## 3 Device sizes
 
-The opamp devices of mdac are listed below. mdac_small has half the width of every device from M1 to M17 and half of Cc. The bias devices MB1 to MB10 are the same in both cells. Every length and width is in um.
+The opamp devices of mdac are listed below. mdac_small has half the width of every device from M1 to M17 and half of Cc. The bias devices MB1 to MB11, the servo MC1 to MC5 and CRC are the same in both cells, and mdac_small has four output units per device instead of eight. Every length and width is in um.
 
 | Device | Type | W / L | Current at tt | Reason |
 |---|---|---|---|---|
@@ -46,18 +46,22 @@ The opamp devices of mdac are listed below. mdac_small has half the width of eve
 | MB5 | nfet_01v8 | 0.42 / 1 | 20 uA | NMOS cascode bias, low density diode gives Vth plus about 2 Vov |
 | MB6 | nfet_01v8 | 4 / 0.5 | 20 uA | Pull-down for the PMOS cascode bias |
 | MB7 | pfet_01v8_lvt | 0.42 / 0.5 | 20 uA | PMOS cascode bias, puts the folding node 0.6 V below VDD |
-| MB8, MB10 | nfet_01v8 | 0.52 / 0.3 | 22 uA | Replica of M14 and M15, gates on s1p and s1n |
-| MB9 | pfet_01v8_lvt | 2.3 / 0.35 | 22 uA | Replica of the PMOS load, sets cmref |
+| MB8, MB10 | nfet_01v8 | 1.75 / 0.3 | 40 uA each | One output unit per side, gates on s1p and s1n |
+| MB9, MB11 | pfet_01v8_lvt | 3 / 0.35 | 40 uA each | Two load units, gates on cmref |
+| MC1, MC2 | nfet_01v8_lvt | 2 / 1 | 2.5 uA | Servo OTA pair, compares repd with VCM |
+| MC3, MC4 | pfet_01v8_lvt | 1 / 1 | 2.5 uA | Servo OTA mirror, output on cmref |
+| MC5 | nfet_01v8 | 1 / 0.5 | 5 uA | Servo OTA tail from nbias |
 | M1, M2 | nfet_01v8_lvt | 8 / 0.3 | 81 uA | Input pair, gm/Id about 15 at ss so that GBW and slew rate both fit |
 | M3 | nfet_01v8 | 32 / 0.5 | 162 uA | Tail, 8 x IBIAS, wide so that it stays saturated on 0.2 V |
 | M4, M5 | pfet_01v8_lvt | 26.4 / 0.5 | 162 uA | Folding current sources, 8.8 x IBIAS, so each cascode keeps 0.6 of the tail current |
 | M6, M7 | pfet_01v8_lvt | 15 / 0.35 | 81 uA | PMOS cascodes |
 | M8, M9 | nfet_01v8 | 6 / 0.3 | 81 uA | NMOS cascodes |
 | M10 to M13 | nfet_01v8 | 2.8 / 0.3 | 40 uA | Split sinks that hold the first-stage CM |
-| M14, M15 | nfet_01v8 | 14 / 0.3 | 326 uA | Output devices, at the density of the sinks |
-| M16, M17 | pfet_01v8_lvt | 24 / 0.35 | 326 uA | Output loads, gate on the CMFB node |
+| M14, M15 | nfet_01v8 | 8 x 1.75 / 0.3 | 326 uA | Output devices, eight replica units each (four in mdac_small) |
+| M16, M17 | pfet_01v8_lvt | 8 x 3 / 0.35 | 326 uA | Output loads, gate on the CMFB node, eight replica units each (four in mdac_small) |
 | RZP, RZN | res_high_po | 1 / 3 | | Nulling resistor, moves the right-half-plane zero past crossover |
 | CCP, CCN | cap_mim_m3_1 | 11.2 / 11.2 | | Miller capacitor, 250 fF |
+| CRC | cap_mim_m3_1 | 16 / 16 | | Servo Miller capacitor, 0.5 pF |
 
 The capacitors and switches of one side of one path are listed below. Both sides of both paths are identical.
 
@@ -75,39 +79,39 @@ Wire loads are estimated as 10 fF on each output and 3 fF on each summing node (
 
 ## 4 Operating point at tt
 
-The opamp draws 0.95 mA from VDD at tt, including the 20 uA taken through IBIAS. The node voltages below are from the stability bench's operating point with path A amplifying.
+The opamp draws 1.03 mA from VDD at tt, including the 20 uA taken through IBIAS and about 85 uA in the replica and its servo. The node voltages below are from the stability bench's operating point with path A amplifying.
 
 | Node | Voltage |
 |---|---|
-| sump, sumn | 0.92 V |
-| OUTP, OUTN | 0.94 V |
-| tail | 0.19 V |
-| foldp, foldn | 1.19 V |
-| s1p, s1n | 0.87 V |
-| cmfb | 1.12 V |
-| cmref | 1.13 V |
-| pcas | 0.49 V |
-| ncas | 1.24 V |
+| sump, sumn | 0.900 V |
+| OUTP, OUTN | 0.901 V |
+| tail | 0.196 V |
+| foldp, foldn | 1.194 V |
+| s1p, s1n | 0.854 V |
+| cmfb | 1.146 V |
+| cmref | 1.146 V |
+| repd | 0.901 V |
+| pcas | 0.490 V |
+| ncas | 1.239 V |
 
 ## 5 Measured figures
 
-The figures below are from the schematic at tt.
+The figures below are from the schematic. The stability figures at ss and ff are given in section 9.
 
 | Figure | mdac | mdac_small | Command |
 |---|---|---|---|
-| Phase margin, path A, beta one half with the stage-2 load | 77.2 deg | 73.3 deg | `signoff sim signoff/snepa.toml stability --corner tt` |
-| Phase margin, path B | 77.2 deg | | same |
-| Frequency of abs(A) = 2 | 236 MHz | 224 MHz | same |
-| Loaded DC gain | 63.5 dB | 62.7 dB | same |
-| CM loop phase margin | 103 deg at 63 MHz | | same |
-| Operating point CM error | 12.7 mV | | same |
-| Residue error, path A and B (settling_a_pct, settling_b_pct) | 0.587 %, 0.618 % | | `signoff sim signoff/snepa.toml residue --corner tt` |
-| Residue error with ideal references, 50 ps maximum step | 0.37 mV | | scratch copy of the residue deck |
-| Supply current | 0.95 mA | | scratch operating point |
+| Phase margin, path A, beta one half with the stage-2 load | 75.3 deg | 70.9 deg | `signoff sim signoff/snepa.toml stability --corner tt` |
+| Phase margin, path B | 75.3 deg | | same |
+| Frequency of abs(A) = 2 | 232 MHz | 221 MHz | same |
+| Loaded DC gain | 63.6 dB | 62.8 dB | same |
+| CM loop phase margin | 102.9 deg at 60 MHz | | same |
+| Operating point CM error | 0.53 mV | | same |
+| Full-scale residue error, pulse phases, ideal reference difference | -1.55 mV, +1.55 mV | -1.62 mV, +1.62 mV | scratch transient (section 9) |
+| Output CM at the end of amplification, same run | 0.899 V | 0.899 V | same |
+| Residue error, path A and B (settling_a_pct, settling_b_pct) | 0.587 %, 0.618 % | | `signoff sim signoff/snepa.toml residue --corner tt`, before the servo |
+| Supply current | 1.03 mA | | scratch operating point |
 
-The residue bench figure is almost entirely the reference drop described in section 8. Without it the error is 0.37 mV at the largest residue and does not depend on the previous residue.
-
-A transient of mdac alone with pulse phases of 100 ps edges, an ideal 20 uA bias and a second mdac as the load gives a different picture. There the residue of +-0.58 V is 5.4 to 5.9 mV too small in magnitude on every cycle. The output CM in that run settles at 0.924 V instead of 0.893 V in the residue bench, so the high output reaches 1.21 V, the PMOS loads leave saturation and the loop gain at full swing falls to about 280 (2.1 mV differential at the summing nodes). This is the static gain error of about 0.8 % seen in the first scratch checks. It follows the output CM, not the signal path, and belongs with the cmref open item. The same run gave the refreshed CMFB cap voltage of -0.234 V used in the stability bench (-0.254 V at full-scale residue) and a supply current of 0.90 mA per mdac.
+The residue bench figure was measured before the servoed replica and is almost entirely the reference drop described in section 8. It has not been repeated.
 
 ## 6 Stability bench
 
@@ -115,7 +119,15 @@ benches/stability.sp holds eight copies of the DUT, each with its own supply, re
 
 Each loop is measured with two copies. In the first, an AC current is injected at the Cs bottom plates (for the CM loop, at the cmfb node), and A = v(out) / v(summing node) is read from the closed loop. In the second, the outputs are driven by a bench source through 1 F, so the operating point is not changed, and beta = v(summing node) / v(out) is read through the real switched network. The phase margin is 180 + phase(-A beta) at abs(A) = 2. For the CM loop it is taken at abs(L) = 1.
 
-Every switched node gets a bench-only DC path of 10 Gohm. Resistors are placed across each Cs and Cf. A plain resistor from cmfb to a fixed voltage would open the CM loop at DC, so each CMFB cap instead gets a source at its refreshed voltage in series with 10 Gohm. The bench stops without a phase margin when the summing nodes or the output CM are more than 20 mV from 0.90 V, or the differential output exceeds 20 mV.
+Every switched node gets a bench-only DC path of 10 Gohm. Resistors are placed across each Cs and Cf. A plain resistor from cmfb to a fixed voltage would open the CM loop at DC, so each CMFB cap instead gets a source at its refreshed voltage in series with 100 Mohm. 10 Gohm was too high there, because about 3 pA of junction leakage on cmfb at 85 C moved the output CM by 34 mV. The refreshed voltage is VCM minus cmref, which moves with the corner, so the bench picks it by the supply (1.62 V for ss, 1.98 V for ff). The values below are the mean voltage of the P and N caps at the end of refresh in the transient of section 9.
+
+| Corner | mdac | mdac_small |
+|---|---|---|
+| tt | -0.246 V | -0.226 V |
+| ss | 0.122 V | 0.157 V |
+| ff | -0.584 V | -0.579 V |
+
+The bench stops without a phase margin when the summing nodes or the output CM are more than 20 mV from 0.90 V, or the differential output exceeds 20 mV.
 
 ## 7 Design attempts and failures
 
@@ -129,7 +141,11 @@ Every switched node gets a bench-only DC path of 10 Gohm. Resistors are placed a
 | Stability bench with all eight copies | Operating point takes about 80 s with gmin stepping | Accepted for now. The whole bench runs in about 100 s. |
 | Residue with alternating full-scale input | 0.93 % at tt, the residue remembers about 1 % of the previous residue | Differential charge left on the summing nodes between paths. An equalizer now shorts sump to sumn in the non-overlap (section 8). |
 | Equalizer of NMOS devices only | Stability bench refused at tt, CM error 21.3 mV | Junction leakage of the added NMOS moved the summing nodes to 0.886 V against the bench's 10 Gohm paths. PMOS halves were added, and the summing nodes are back at 0.904 V. |
-| Stability bench at ss and ff | Operating point check fails, CM error 107 mV (ss) and 104 mV (ff), no phase margin printed | The cmref replica tracks the output branch only at tt, since its drain voltages differ from the output branch's at the other corners. Not fixed yet. |
+| Stability bench at ss and ff | Operating point check fails, CM error 107 mV (ss) and 104 mV (ff), no phase margin printed | The cmref replica matched the output branch only at tt. It is now servoed (section 9). |
+| Servoed replica of narrow single devices at 1/8 | Output CM 43 mV low at tt | The model gives a W = 14 um, nf = 4 device a different current density from one W = 0.875 um device. The output devices are now built from the replica's own unit instances. |
+| Scratch transient with pulse phases | Output CM 0.924 V, full-scale residue 5.4 to 7.3 mV small | The stage-2 mdac of the scratch deck had its MID enables tied high, so its input switches tied the DUT outputs to VCM through its DAC switches and drew about 0.2 mA. With enables gated by its own amplifying phase the error is 1.5 mV. |
+| Scratch runs without the sign-off start-up file | Bench CM error 0.5 mV in scratch, 35 mV in sign-off | The sign-off tool runs ngspice with ngbehavior=hsa. Scratch runs now use the same .spiceinit, and the refresh voltages were taken again. |
+| One refresh voltage for both cells in the bench | mdac_small CM error 18.3 mV at tt | mdac_small's cmref sits 20 mV below that of mdac. It has its own bench values. |
 
 ## 8 Residue memory error
 
@@ -170,11 +186,62 @@ The ideal-reference run separates the two parts. Its steady and edge-12 errors f
 
 Switching TS on the early phases also removed most of the memory (0.6 mV left) but was not kept, because it opens the loop on the same edge on which stage 2 samples the residue. The NMOS-only equalizer gave a better bench figure only because its own -1.8 mV error cancelled part of the reference drop.
 
-## 9 Open items
+## 9 Common mode over corners
 
-- Operating point at ss and ff: the output CM of the SC CMFB moves by up to about 0.1 V, so the stability bench refuses both corners.
-- DC gain (63.5 dB at tt) is below the 64 dB budget, and GBW, slew rate and gain have not been measured at ss.
+### 9.1 Failure
+
+The stability bench refused ss and ff with an operating point CM error of about 105 mV. A transient with pulse phases put the output CM at 0.924 V at tt, and the full-scale residue came out 5.4 to 5.9 mV too small.
+
+### 9.2 Cause
+
+The SC CMFB is a level shift. The output CM equals VCM plus the difference between the load gate voltage that the output branch needs and cmref, with no gain to reduce it. The old replica was a diode-connected PMOS over two NMOS whose widths were trimmed (0.89 and 1.15 times the nominal ratio) to match the output branch at tt only, since its drain voltages differ from those of the output branch. At ss the mismatch was 68 mV of gate voltage.
+
+The full-scale residue error at tt was not an opamp limit. The stage-2 mdac of the scratch deck had MIDA and MIDB tied high, so while it sampled, its input switches and its MID DAC switches connected the DUT outputs to VCM. The DUT then drove about 0.2 mA of DC load, the second stage ran at a gain of about 2.4 and the loop gain fell to about 260. With enables gated by the load's own amplifying phase the same old cell gives 1.5 mV at tt.
+
+### 9.3 Fix
+
+cmref is now set by a servo (section 1). A small OTA holds the replica drain repd at VCM, so the replica sees the gate, drain and supply voltages of the output branch at every corner, and the output devices are built from the replica's unit instances. The stability bench takes its refreshed CMFB voltages from the transient at each corner, separately for mdac and mdac_small, and its CMFB cap paths use 100 Mohm instead of 10 Gohm.
+
+The scratch transient runs stage-1 mdac alone with pulse phases (100 ps edges, 0.8 ns non-overlap from mid-edge to mid-edge, early phases 0.2 ns before the late ones, DAC enables 0.2 ns after the amplifying phase), an ideal 20 uA bias, references of exactly 1.2 V and 0.6 V through 50 ohm, and a second cell of the same kind as the load with its DAC enables gated by its own amplifying phase. The input alternates between +0.59 V and -0.59 V, path A amplifies with UP and path B with DN, so every amplification swings the output by 1.16 V. The residue is read 0.1 ns before the late phase falls, after the seventh period, against 2 Vin - (d - 1)(VREFP - VREFN).
+
+The figures per corner are listed below. Phase margins are from the sign-off stability bench, the other figures from the scratch transient.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Phase margin A, B (deg) | 75.3, 75.3 | -25.1, -25.1 | 69.8, 69.8 |
+| Phase margin mdac_small (deg) | 70.9 | -43.6 | 64.3 |
+| CM loop phase margin (deg) | 102.9 | 55.9 | 105.7 |
+| Frequency of abs(A) = 2 (MHz) | 232 | 250 | 259 |
+| Loaded DC gain (dB) | 63.6 | 58.8 | 66.4 |
+| Bench operating point CM error (mV) | 0.53 | 14.4 | 12.0 |
+| Transient output CM, mdac (V) | 0.899 | 0.911 | 0.898 |
+| Transient output CM, mdac_small (V) | 0.899 | 0.916 | 0.899 |
+| Full-scale residue error, mdac (mV) | -1.55, +1.55 | +13.1, -13.0 | -0.99, +0.99 |
+| Full-scale residue error, mdac_small (mV) | -1.62, +1.62 | +60.8, -60.6 | -1.02, +1.02 |
+
+The residue at ss is not settled. The step slews at about 0.36 V/ns differential for 2.5 ns, overshoots by about 0.28 V and rings at about 110 MHz, still moving by 10 mV per nanosecond at the end of the phase. This agrees with the negative phase margins of the bench at ss and is a property of the differential loop, not of the CM scheme, since the output CM is within 16 mV at every corner.
+
+### 9.4 Attempts
+
+The attempts below were scratch runs under /tmp with ngspice -b, except where a sign-off command is given. Errors are for the +0.58 V and -0.58 V residues.
+
+| Attempt | tt | ss | ff | Command |
+|---|---|---|---|---|
+| Old cell, old scratch load (MID enables high) | CM 0.922 V, -7.33 / +7.33 mV | CM 0.854 V, -4.87 / +4.88 mV | | scratch transient |
+| Old cell, load enables gated | CM 0.893 V, -1.50 / +1.50 mV | CM 0.809 V, -2.17 / +2.18 mV, still drifting | | scratch transient |
+| Servo, replica of narrow single devices, old scratch load | CM 0.905 V, -7.60 / +7.60 mV | CM 0.874 V, -3.55 / +3.56 mV | | scratch transient |
+| Same, load enables gated | CM 0.857 V, -1.56 / +1.56 mV | | | scratch transient |
+| Servo, output built from replica units | CM 0.899 V, -1.32 / +1.32 mV | CM 0.904 V, +5.98 / -5.94 mV | CM 0.898 V, -0.91 / +0.91 mV | scratch transient without the sign-off start-up file |
+| Same, with ngbehavior=hsa (kept) | CM 0.899 V, -1.55 / +1.55 mV | CM 0.911 V, +13.1 / -13.0 mV | CM 0.898 V, -0.99 / +0.99 mV | scratch transient |
+| Stability bench, refreshed voltages from the transient, 10 Gohm CMFB paths | CM error 19.6 mV | CM error 77 mV (P and N caps not averaged) | CM error 33 mV | scratch copy of the stability deck |
+| Same, 100 Mohm CMFB paths, mean of P and N caps | 18.3 mV (mdac_small) | 14.4 mV | 12.0 mV | `signoff sim signoff/snepa.toml stability --corner tt` (and ss, ff) |
+| Same, own values for mdac_small (kept) | 0.53 mV | 14.4 mV | 12.0 mV | same |
+
+## 10 Open items
+
+- The differential loop has a negative phase margin at ss (-25 deg for mdac, -44 deg for mdac_small), and the full-scale residue at ss misses the 4 mV budget by settling (13 mV for mdac, 61 mV for mdac_small). The tail M3 sits at 0.12 V at ss and is in triode. This is the next item for the opamp.
+- DC gain is below the 64 dB budget at tt (63.6 dB) and at ss (58.8 dB).
+- The CMFB refresh switches (CO) pass VCM only weakly at ss. The P and N CMFB caps end their refresh 0.13 V apart, and only their mean is defined. TV and DM pass the same voltage and share the concern.
 - The Ron C spread of the input switches at ss has not been checked. pfet_01v8 has a threshold near 1 V, so the 0.9 V input range at 1.62 V is a concern.
 - The residue bench steps at up to 0.5 ns. Its figures differ from runs at 50 ps by up to 1 mV.
 - The residue bench misses its limit by the reference drop of 7.5 mV, which is set by the ladder current through the 50 ohm reference sources and not by mdac.
-- The output CM depends on the phase edges (0.893 V in the residue bench, 0.924 V with pulse phases). At 0.924 V the loop gain at full swing falls to about 280, which costs 0.8 % of the residue.
