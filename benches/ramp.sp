@@ -1,7 +1,7 @@
 * Snepa ramp bench: full-scale ramp in half-LSB steps, each step held for both paths
 
 * ------------------------------------------------------------------------------
-* ramp.sp  -  Whole converter, 128 steps of 9.375 mV, two samples each
+* ramp.sp  -  Whole converter, 136 steps of 9.375 mV, two samples each
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/stage.spice
@@ -28,19 +28,21 @@ rpd     pd_src   pd 1k
 * ---- Input ramp ----------------------------------------------------------------
 * Step n is held over edges 4 + 2n and 5 + 2n, so each path sees every step.
 * Steps move in the 0.5 ns before mid-period, away from every sampling edge.
+* The ramp runs four steps past each end of full scale, so the end transitions
+* T1 and T63 are seen. A code reached only beyond full scale then shows as INL.
 .param period = 16.6667n
 .param tstart = {1.05n + 3.5 * period}
 .func ramp_u(t) = max(0, (t - tstart) / (2 * period))
-.func step(u)   = min(floor(u) + max(0, (u - floor(u) - 0.97) / 0.03), 127)
-binp inp_src 0 v = 0.9 + 0.5 * (-0.6 + (step(ramp_u(time)) + 0.5) * 9.375m)
-binn inn_src 0 v = 0.9 - 0.5 * (-0.6 + (step(ramp_u(time)) + 0.5) * 9.375m)
+.func step(u)   = min(floor(u) + max(0, (u - floor(u) - 0.97) / 0.03), 135)
+binp inp_src 0 v = 0.9 + 0.5 * (-0.6 + (step(ramp_u(time)) - 3.5) * 9.375m)
+binn inn_src 0 v = 0.9 - 0.5 * (-0.6 + (step(ramp_u(time)) - 3.5) * 9.375m)
 rinp inp_src inp 50
 rinn inn_src inn 50
 
 * ---- Converter -----------------------------------------------------------------
 xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 
-.tran 0.5n 4.47u
+.tran 0.5n 4.74u
 .save v(clk) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 
 .control

@@ -278,5 +278,8 @@ let cm_pm = 180 + phcm
 let fcm_mhz = fcm / 1e6
 echo "cm_phase_margin_deg = $&cm_pm"
 echo "cm_cross_mhz = $&fcm_mhz"
+
+* CPU record for the simulation-time table
+rusage time
 .endc
 .end

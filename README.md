@@ -13,7 +13,29 @@ VREFP/VREFN/VCM -> DAC switches, threshold ladder, common-mode switches
 
 ## 1 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification with its figure at each corner. All transistor figures come from the schematic netlists (no layout is drawn yet), from one whole `signoff run signoff/snepa.toml` on this tree. A row that misses at a corner stands in `signoff/pending` with its reason.
+
+| Row | Limit | tt | ss | ff | From | Status |
+|---|---|---|---|---|---|---|
+| function_typical | at most 1 LSB | 0 |  |  | transistors | met |
+| function | at most 1 LSB | 0 | 10 | 0 | transistors | pending (ss) |
+| inl | within 1 LSB | no fit (codes 0, 63 missing) | no fit | 0.92 | transistors | pending (tt, ss) |
+| missing_codes | 0 | 2 | 22 | 0 | transistors | pending (tt, ss) |
+| settling_a | at most 0.5 % FS | 0.077 | 30.7 | 0.231 | transistors | pending (ss) |
+| settling_b | at most 0.5 % FS | 0.132 | 31.0 | 0.239 | transistors | pending (ss) |
+| phase_margin_a | at least 55 deg | 75.3 | -25.1 | 69.8 | transistors | pending (ss) |
+| phase_margin_b | at least 55 deg | 75.3 | -25.1 | 69.8 | transistors | pending (ss) |
+| phase_margin_small | at least 55 deg | 70.9 | -43.6 | 64.3 | transistors | pending (ss) |
+| cm_phase_margin | at least 55 deg | 102.9 | 55.9 | 105.7 | transistors | met |
+| power | at most 17 mW | 6.49 |  |  | transistors | met |
+| wakeup | at most 1 us | 0.138 | 1.05 (never settled) | 0.138 | transistors | pending (ss) |
+| startup | at most 1 us | 0.018 | 0.024 | 0.016 | transistors | met |
+| pd_current (stretch) | at most 2 uA |  |  | 29.9 | transistors | missed, gates nothing |
+| sndr, image_spur, sndr_80, model_residue |  |  |  |  | model | not built |
+
+The model rows (sndr, image_spur, sndr_80, model_residue), the logic rows (logic_bench, logic_reset) and the flow rows (slack and routing of the DEC) have no bench yet and stand in `signoff/pending`. Total power counts VDD, VREFP, VREFN and VCM. The DEC runs through d_cosim and draws nothing in ngspice, so its power is not in the figure yet.
+
+At ss (1.62 V, -40 C) the stage opamps ring: the differential loop shows about -25 degrees of phase margin, so the residue does not settle and the converter misses codes. The opamp is resized at ss in the corner work, and until then every row that ss breaks stands in `signoff/pending`.
 
 ## 2 Commands
 
