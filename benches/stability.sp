@@ -84,7 +84,7 @@ rcf_bn xdut.top_bn xdut.cf_bn {rdc}
 
 * A plain resistor from the CMFB node to a fixed voltage would open the CM
 * loop at DC and leave the output CM undefined. Each CMFB cap gets its
-* refreshed voltage as a source in series with 10 Gohm instead.
+* refreshed voltage as a source in series with rcmfb instead.
 vcb_ap xdut.cmo_ap cb_ap {vcmfb}
 rcb_ap cb_ap xdut.cmc_ap {rcmfb}
 vcb_an xdut.cmo_an cb_an {vcmfb}
