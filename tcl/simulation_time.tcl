@@ -34,8 +34,9 @@ proc seconds {value} {
     return [expr {$number * [dict get $scale [string tolower $unit]]}]
 }
 
-# Simulated time: the stop time of every transient analysis, times the number
-# of runs that the control block makes.
+# Simulated time: the stop time of the transient analysis, times the number
+# of runs that the control block makes. A deck with no transient (AC and
+# operating point only) gives an empty time.
 proc simulated {deck} {
     set total 0.0
     set stops {}
@@ -51,7 +52,7 @@ proc simulated {deck} {
         lappend stops $record
     }
     if {[llength $stops] == 0} {
-        error "no transient stop time in the deck"
+        return ""
     }
     set runs [regexp -all -line {^\s*run\s*$} $deck]
     set runs [expr {max(1, $runs)}]
@@ -84,6 +85,10 @@ set wholeTime 0.0
 foreach row $rows {
     lassign $row bench cpu time
     set minutes [expr {$cpu / 60.0}]
+    if {$time eq ""} {
+        puts [format "| %s | %.2f | no transient | |" $bench $minutes]
+        continue
+    }
     puts [format "| %s | %.2f | %.3f | %.1f |" $bench $minutes [expr {$time * 1e6}] [expr {$minutes / ($time * 1e6)}]]
     if {$bench in $whole} {
         set wholeCpu [expr {$wholeCpu + $minutes}]

@@ -13,14 +13,14 @@ VREFP/VREFN/VCM -> DAC switches, threshold ladder, common-mode switches
 
 ## 1 Results
 
-The table below gives every row of the specification with its figure at each corner. All transistor figures come from the schematic netlists (no layout is drawn yet), from one whole `signoff run signoff/snepa.toml` on this tree. A row that misses at a corner stands in `signoff/pending` with its reason.
+The table below gives every row of the specification with its figure at each corner. All transistor figures come from the schematic netlists (no layout is drawn yet), from one whole `signoff run signoff/snepa.toml` of this tree, run by `.ci/run` in a clean clone. The project's own rows (comparator trip points, clock non-overlap and skew, stability operating point, codes in power-down, reference current in power-down) are met at every corner in the same run. A row that misses at a corner stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
 | function_typical | at most 1 LSB | 0 |  |  | transistors | met |
 | function | at most 1 LSB | 0 | 10 | 0 | transistors | pending (ss) |
-| inl | within 1 LSB | no fit (codes 0, 63 missing) | no fit | 0.92 | transistors | pending (tt, ss) |
-| missing_codes | 0 | 2 | 22 | 0 | transistors | pending (tt, ss) |
+| inl | within 1 LSB | 1.33 | 3.75 | 0.92 | transistors | pending (tt, ss) |
+| missing_codes | 0 | 0 | 20 | 0 | transistors | pending (ss) |
 | settling_a | at most 0.5 % FS | 0.077 | 30.7 | 0.231 | transistors | pending (ss) |
 | settling_b | at most 0.5 % FS | 0.132 | 31.0 | 0.239 | transistors | pending (ss) |
 | phase_margin_a | at least 55 deg | 75.3 | -25.1 | 69.8 | transistors | pending (ss) |
@@ -35,7 +35,7 @@ The table below gives every row of the specification with its figure at each cor
 
 The model rows (sndr, image_spur, sndr_80, model_residue), the logic rows (logic_bench, logic_reset) and the flow rows (slack and routing of the DEC) have no bench yet and stand in `signoff/pending`. Total power counts VDD, VREFP, VREFN and VCM. The DEC runs through d_cosim and draws nothing in ngspice, so its power is not in the figure yet.
 
-At ss (1.62 V, -40 C) the stage opamps ring: the differential loop shows about -25 degrees of phase margin, so the residue does not settle and the converter misses codes. The opamp is resized at ss in the corner work, and until then every row that ss breaks stands in `signoff/pending`.
+At ss (1.62 V, -40 C) the stage opamps ring: the differential loop shows about -25 degrees of phase margin, so the residue does not settle and the converter misses codes. The opamp is resized at ss in the corner work, and until then every row that ss breaks stands in `signoff/pending`. At tt the INL of 1.33 LSB comes from the end transitions and from the transitions that the outer flash comparators set (doc/design/converter.md, section 4). The power-down current at ff and 85 C is 29.9 uA against the stretch row's 2 uA, while tt gives 0.11 uA. Simulation times are in doc/simulation_time.md.
 
 ## 2 Commands
 

@@ -42,5 +42,5 @@ The failures met at the converter level are listed below with their cause and fi
 ## 4 Open items
 
 - At ss (1.62 V, -40 C) the stage opamps ring, with about -25 degrees of differential phase margin, so function, settling, ramp and wake fail there.
-- At tt the flash transitions (odd codes) lie 0.25 to 0.75 LSB from their ideal places, alternating in sign, while the transitions that the stage comparators set are within 0.25 LSB. The stage-4 residue holds within about 25 mV while the flash decides, so kickback does not explain it. The flash trip point scales with the ratio of the signal and threshold overdrives, so a stage-4 output common mode away from 0.9 V moves the outer flash thresholds. This has not been measured yet.
+- At tt the INL is 1.33 LSB. The end transitions T1 and T63 lie 1 LSB outside their ideal places, and the transitions that the outer flash comparators set (odd codes) lie 0.25 to 0.75 LSB off, alternating in sign, while the transitions that the stage comparators and the middle flash comparator set are within 0.25 LSB. The half-LSB steps resolve a transition only to 0.5 LSB. The stage-4 residue holds within about 25 mV while the flash decides, so kickback does not explain it. The flash trip point scales with the ratio of the signal and threshold overdrives, so a stage-4 output common mode away from 0.9 V moves the outer flash thresholds. This has not been measured yet.
 - The DEC's power is not in power_mw, because d_cosim draws nothing.
