@@ -68,4 +68,4 @@ The project needs the machine's `signoff` command, which judges every row of the
 | tcl/ | Measurement code: code stream, code error, INL, missing codes, wake-up time, residue error |
 | signoff/ | Sign-off configuration, the locked limits copy, the pending list |
 | tests/ | Tests of the measurement code (`cases/` holds their inputs), planted faults (`faults/`) |
-| doc/ | Datasheet, design notes of each block, design review table, simulation times |
+| doc/ | Design notes of each block and of the converter level, design review table, simulation times |
