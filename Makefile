@@ -45,6 +45,7 @@ build/dec/snepa_dec.vvp: $(DEC_SOURCES)
 
 convert: all
 	signoff sim $(CONFIG) convert --corner tt
+	@grep -E '^sample' build/signoff/snepa.sim.convert/spec/convert/tt/post.log
 
 tests:
 	tclsh tests/run.tcl
