@@ -9,7 +9,7 @@ CONFIG   := signoff/snepa.toml
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists dec convert tests test clean
+.PHONY: all netlists dec dec_test convert tests test crossings clean
 
 all: netlists dec
 
@@ -39,6 +39,14 @@ build/dec/snepa_dec.vvp: $(DEC_SOURCES)
 	@mkdir -p build/dec
 	iverilog -g2012 -Wall -s snepa_dec_cosim -o $@ $(DEC_SOURCES)
 
+# Release counter and reset of the DEC, self-checking
+build/dec/dec_release_tb.vvp: rtl/snepa_dec.sv tests/dec_release_tb.sv
+	@mkdir -p build/dec
+	iverilog -g2012 -Wall -o $@ rtl/snepa_dec.sv tests/dec_release_tb.sv
+
+dec_test: build/dec/dec_release_tb.vvp
+	vvp -n $<
+
 # ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
@@ -47,11 +55,15 @@ convert: all
 	signoff sim $(CONFIG) convert --corner tt
 	@grep -E '^sample' build/signoff/snepa.sim.convert/spec/convert/tt/post.log
 
-tests:
+tests: dec_test
 	tclsh tests/run.tcl
 
 test: all tests
 	signoff run $(CONFIG)
+
+# Block benches at the crossings of the ranges, outside CI
+crossings: all
+	tclsh tcl/crossings.tcl 4
 
 clean:
 	rm -rf build

@@ -40,6 +40,10 @@ rinn inn_src inn 50
 * ---- Converter -----------------------------------------------------------------
 xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 
+* The boosted rail starts regulated, as after a wake-up, so that the first
+* samples are taken with the switches at their running drive.
+.ic v(xdut.xanalog.vb)=2.2 v(xdut.xanalog.xboost.vpump)=3.0
+
 .tran 0.5n 468n
 .save v(clk) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(vdd_src)
 + i(vsupply) i(vrefp) i(vrefn) i(vcm)

@@ -42,8 +42,13 @@ rinn inn_src inn 50
 * ---- Converter -----------------------------------------------------------------
 xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 
+* The boosted rail starts regulated, as after a wake-up, so that the first
+* samples are taken with the switches at their running drive.
+.ic v(xdut.xanalog.vb)=2.2 v(xdut.xanalog.xboost.vpump)=3.0
+
 .tran 0.5n 4.74u
 .save v(clk) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.save v(xdut.xanalog.r4p) v(xdut.xanalog.r4n) v(xdut.xanalog.strobe)
 
 .control
 set num_threads=1
@@ -62,6 +67,36 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata ramp.txt clk vin d0 d1 d2 d3 d4 d5
+
+* R4 common-mode dip at the flash strobe
+* Each strobe is taken where STROBE rises through 10 % of VDD, and the dip is
+* the drop from that value to the lowest point within the next 1 ns.
+let r4_cm = (v(xdut.xanalog.r4p) + v(xdut.xanalog.r4n)) / 2
+let strobe_level = 0.1 * vecmax(v(xdut.xanalog.strobe))
+let r4_dip_worst = 0
+let strobe_count = 0
+let strobe_last = floor((time[length(time) - 1] - 3n) / 16.6667n) - 2
+let edge = 1
+while edge <= strobe_last
+  let t_strobe = -1
+  meas tran t_strobe when v(xdut.xanalog.strobe)=$&strobe_level rise=$&edge > /dev/null
+  if t_strobe < 0
+    break
+  end
+  let t_after = t_strobe + 1n
+  meas tran r4_before find r4_cm at=$&t_strobe > /dev/null
+  meas tran r4_low min r4_cm from=$&t_strobe to=$&t_after > /dev/null
+  let r4_dip_worst = max(r4_dip_worst, r4_before - r4_low)
+  let strobe_count = strobe_count + 1
+  let edge = edge + 1
+end
+if strobe_count > 100
+  let r4_cm_dip_mv = r4_dip_worst * 1000
+  echo "r4_cm_dip_mv = $&r4_cm_dip_mv"
+else
+  echo "error: only $&strobe_count strobes found on STROBE"
+  echo "r4_cm_dip_mv = 1000"
+end
 
 * CPU record for the simulation-time table
 rusage time

@@ -1,7 +1,7 @@
 * Snepa residue bench: stage-1 residue at the end of amplification, both paths
 
 * ------------------------------------------------------------------------------
-* residue.sp  -  Clock generator, stage 1 and its stage-2 load
+* residue.sp  -  Clock generator, boost, stage 1 and its stage-2 load
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/stage.spice
@@ -22,72 +22,102 @@ rclk    clk_src  clk 50
 vpd     pd_src   0 0
 rpd     pd_src   pd 1k
 
-* ---- Input: +-0.59 V alternating, phase flipped at edge 12 -------------------
-* Each path sees both signs, and every amplification swings the opamp
-* output across nearly the whole residue range.
-vinp inp_src 0 pwl(0.000n 1.1950 9.133n 1.1950 9.633n 0.6050 25.800n 0.6050
-+ 26.300n 1.1950 42.467n 1.1950 42.967n 0.6050 59.133n 0.6050
-+ 59.633n 1.1950 75.800n 1.1950 76.300n 0.6050 92.467n 0.6050
-+ 92.967n 1.1950 109.134n 1.1950 109.634n 0.6050 125.800n 0.6050
-+ 126.300n 1.1950 142.467n 1.1950 142.967n 0.6050 159.134n 0.6050
-+ 159.634n 1.1950 175.800n 1.1950 176.300n 0.6050 209.134n 0.6050
-+ 209.634n 1.1950 225.800n 1.1950 226.300n 0.6050 242.467n 0.6050
-+ 242.967n 1.1950 259.134n 1.1950 259.634n 0.6050 275.801n 0.6050
-+ 276.301n 1.1950 292.467n 1.1950 292.967n 0.6050 309.134n 0.6050
-+ 309.634n 1.1950 325.801n 1.1950 326.301n 0.6050 342.467n 0.6050
-+ 342.967n 1.1950)
-vinn inn_src 0 pwl(0.000n 0.6050 9.133n 0.6050 9.633n 1.1950 25.800n 1.1950
-+ 26.300n 0.6050 42.467n 0.6050 42.967n 1.1950 59.133n 1.1950
-+ 59.633n 0.6050 75.800n 0.6050 76.300n 1.1950 92.467n 1.1950
-+ 92.967n 0.6050 109.134n 0.6050 109.634n 1.1950 125.800n 1.1950
-+ 126.300n 0.6050 142.467n 0.6050 142.967n 1.1950 159.134n 1.1950
-+ 159.634n 0.6050 175.800n 0.6050 176.300n 1.1950 209.134n 1.1950
-+ 209.634n 0.6050 225.800n 0.6050 226.300n 1.1950 242.467n 1.1950
-+ 242.967n 0.6050 259.134n 0.6050 259.634n 1.1950 275.801n 1.1950
-+ 276.301n 0.6050 292.467n 0.6050 292.967n 1.1950 309.134n 1.1950
-+ 309.634n 0.6050 325.801n 0.6050 326.301n 1.1950 342.467n 1.1950
-+ 342.967n 0.6050)
+* ---- Input ---------------------------------------------------------------------
+* Held levels, one per sample, change mid-period: four warm-up samples,
+* full-scale alternation, then d = 1 residues after full-scale ones on both
+* paths. From 292.4 ns a 29 MHz sine of 0.58 V whose zero crossing falls on
+* the sampling edge at 384.3 ns, so the ten sine samples sit within 30
+* degrees of a zero crossing, where tracking delay shows most.
+.param tsine = 292.4n
+.param tzero = 384.7n
+.param fsine = 29e6
+binput vd_src 0 v = time < tsine ? pwl(time,
++ 0.000n, 0.590, 9.067n, 0.590, 9.567n, -0.590, 25.733n, -0.590,
++ 26.233n, 0.590, 42.400n, 0.590, 42.900n, -0.590, 59.067n, -0.590,
++ 59.567n, 0.590, 75.733n, 0.590, 76.233n, -0.590, 92.400n, -0.590,
++ 92.900n, 0.590, 109.067n, 0.590, 109.567n, -0.590, 125.734n, -0.590,
++ 126.234n, 0.590, 142.400n, 0.590, 142.900n, -0.590, 159.067n, -0.590,
++ 159.567n, 0.120, 175.734n, 0.120, 176.234n, -0.590, 192.400n, -0.590,
++ 192.900n, -0.120, 209.067n, -0.120, 209.567n, 0.590, 225.734n, 0.590,
++ 226.234n, 0.450, 242.400n, 0.450, 242.900n, -0.120, 259.067n, -0.120,
++ 259.567n, -0.450, 275.734n, -0.450, 276.234n, 0.120, 300.000n, 0.120)
++ : 0.58 * sin(2 * pi * fsine * (time - tzero))
+binp    inp_src  0 v = 0.9 + v(vd_src) / 2
+binn    inn_src  0 v = 0.9 - v(vd_src) / 2
 rinp    inp_src  inp 50
 rinn    inn_src  inn 50
 
 * ---- Blocks --------------------------------------------------------------------
-xbias   vdd 0 pd ib1 ib2 ib3 ib4 bias
+xbias   vdd 0 pd ib1 ib2 ib3 ib4 ib5 bias
 xclocks vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb g1 g2 strobe dclk clockgen
+xboost  vdd 0 refp pd ib5 p1 p1b p2 p2b p1e p1eb p2e p2eb
++       vb p1h p1bh p2h p2bh p1eh p2eh p1br p2br p1ebr p2ebr boost
 xladder vdd 0 refp refn pd t2 t3 t4 t5 t6 ladder
-xstage1 vdd 0 inp inn r1p r1n refp refn cm ib1
-+       p1 p1b p2 p2b p1e p1eb p2e p2eb g2 g1 strobe t5 t3 d1h d1l stage
-xstage2 vdd 0 r1p r1n r2p r2n refp refn cm ib2
-+       p2 p2b p1 p1b p2e p2eb p1e p1eb g1 g2 strobe t5 t3 d2h d2l stage
+xstage1 vdd 0 vb inp inn r1p r1n refp refn cm ib1
++       p1h p1br p2h p2br p1eh p1ebr p2eh p2ebr p1bh p2bh p1 p2
++       g2 g1 strobe t5 t3 d1h d1l stage
+xstage2 vdd 0 vb r1p r1n r2p r2n refp refn cm ib2
++       p2h p2br p1h p1br p2eh p2ebr p1eh p1ebr p2bh p1bh p2 p1
++       g1 g2 strobe t5 t3 d2h d2l stage
 
 * ---- Loads of the unused bias outputs and wire estimates ---------------------
+* Stages 3 and 4 load the boosted nets in the converter. Here each boosted
+* net carries its share of them as wire and gate estimate.
 xload3  vdd ib3 pload
 xload4  vdd ib4 pload
-Cw_r1p  r1p 0 5f
-Cw_r1n  r1n 0 5f
-Cw_p1   p1  0 40f
-Cw_p2   p2  0 40f
-Cw_p1e  p1e 0 40f
-Cw_p2e  p2e 0 40f
+Cw_r1p  r1p  0 5f
+Cw_r1n  r1n  0 5f
+Cw_p1h  p1h  0 150f
+Cw_p2h  p2h  0 150f
+Cw_p1eh p1eh 0 60f
+Cw_p2eh p2eh 0 60f
+Cw_p1br p1br 0 200f
+Cw_p2br p2br 0 200f
+Cw_p1ebr p1ebr 0 80f
+Cw_p2ebr p2ebr 0 80f
+Cw_p1bh p1bh 0 50f
+Cw_p2bh p2bh 0 50f
+Cw_p1   p1   0 40f
+Cw_p2   p2   0 40f
 
 .subckt pload VDD IBIAS
 xdiode IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 .ends pload
 
-.tran 50p 368n
-.save v(clk) v(inp) v(inn) v(r1p) v(r1n) v(p2)
+* The boosted rail starts regulated, as after a wake-up, so that the first
+* samples are taken with the switches at their running drive.
+.ic v(vb)=2.2 v(xboost.vpump)=3.0
+
+.tran 50p 468n
+.save v(clk) v(vd_src) v(r1p) v(r1n) v(p1h) v(p2h) v(p1eh) v(p2eh) v(d1h) v(d1l) v(vb)
++ v(xstage1.xcore.cs_ap) v(xstage1.xcore.cf_ap) v(xstage1.xcore.top_ap)
++ v(xstage1.xcore.cs_an) v(xstage1.xcore.cf_an) v(xstage1.xcore.top_an)
++ v(xstage1.xcore.cs_bp) v(xstage1.xcore.cf_bp) v(xstage1.xcore.top_bp)
++ v(xstage1.xcore.cs_bn) v(xstage1.xcore.cf_bn) v(xstage1.xcore.top_bn)
 
 .control
 set num_threads=1
 run
-let vin = v(inp) - v(inn)
+
+* Voltage held across Cs and Cf of each path, differential
+let helda = (v(xstage1.xcore.cs_ap) + v(xstage1.xcore.cf_ap)) / 2 - v(xstage1.xcore.top_ap)
++ - (v(xstage1.xcore.cs_an) + v(xstage1.xcore.cf_an)) / 2 + v(xstage1.xcore.top_an)
+let heldb = (v(xstage1.xcore.cs_bp) + v(xstage1.xcore.cf_bp)) / 2 - v(xstage1.xcore.top_bp)
++ - (v(xstage1.xcore.cs_bn) + v(xstage1.xcore.cf_bn)) / 2 + v(xstage1.xcore.top_bn)
+let vin = v(vd_src)
 let res = v(r1p) - v(r1n)
 let clk = v(clk)
-let pa = v(p2)
+let p1h = v(p1h)
+let p2h = v(p2h)
+let p1eh = v(p1eh)
+let p2eh = v(p2eh)
+let dh = v(d1h)
+let dl = v(d1l)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata residue.txt clk vin res pa
+wrdata residue.txt clk vin res helda heldb p1h p2h p1eh p2eh dh dl
 
 * CPU record for the simulation-time table
 rusage time

@@ -10,22 +10,9 @@
 * Refreshed CMFB cap voltage and bench-only DC paths
 * ------------------------------------------------------------------------------
 
-* Voltage across each CMFB cap (cmo - cmc) at the end of refresh, taken from
-* a transient with pulse phases and full-scale residues at each corner. It
-* is VCM minus the servoed cmref, which moves with process, supply and
-* temperature, so the value is picked by the supply of the corner. At ss the
-* refresh switches pass VCM only weakly and the P and N caps end apart, so
-* their mean is used.
-.param vcmfb_tt = -0.246
-.param vcmfb_ss =  0.122
-.param vcmfb_ff = -0.584
-.param vcmfb = {vdd < 1.7 ? vcmfb_ss : (vdd > 1.9 ? vcmfb_ff : vcmfb_tt)}
-
-* mdac_small has its own cmref, about 20 mV below that of mdac
-.param vcmfbs_tt = -0.226
-.param vcmfbs_ss =  0.157
-.param vcmfbs_ff = -0.579
-.param vcmfbs = {vdd < 1.7 ? vcmfbs_ss : (vdd > 1.9 ? vcmfbs_ff : vcmfbs_tt)}
+* NMOS switch gates sit at the lower end of the boosted rail, where the
+* switches are slowest.
+.param vbst = 2.1
 
 * 10 Gohm against 100 fF puts the DC-path corners near 160 Hz, six decades
 * below the loop crossover.
@@ -44,8 +31,8 @@
 * inj_cm: AC current into the CMFB control node
 * drive_diff, drive_cm: AC drive of the outputs through cdrv
 .subckt loop outp outn sa sab sb sbb sae saeb sbe sbeb upa upab mida midab dna dnab
-+ upb upbb midb midbb dnb dnbb hi lo
-+ inj_a=0 inj_b=0 inj_cm=0 drive_diff=0 drive_cm=0 cdrv=1e-18
++ upb upbb midb midbb dnb dnbb sabh sbbh hi lo bh
++ inj_a=0 inj_b=0 inj_cm=0 drive_diff=0 drive_cm=0 drive_ref=0 cdrv=1e-18
 
 vsup  sup   0    {vdd}
 rsup  sup   vdd  0.2
@@ -53,20 +40,24 @@ vrp   rp_s  0    1.2
 rrp   rp_s  refp 50
 vrn   rn_s  0    0.6
 rrn   rn_s  refn 50
-vcm   cm_s  0    0.9
+vcm   cm_s  0    dc 0.9 ac {drive_ref}
 rcm   cm_s  vcm  50
 vin   in_s  0    0.9
 rinp  in_s  inp  50
 rinn  in_s  inn  50
-ibias ib    0    20u
+xbias vdd 0 lo ib ib2 ib3 ib4 ib5 bias
+xpl2  vdd ib2 pload
+xpl3  vdd ib3 pload
+xpl4  vdd ib4 pload
+xpl5  vdd ib5 pload
 
 xdut vdd 0 inp inn outp outn refp refn vcm ib sa sab sb sbb sae saeb sbe sbeb
-+ upa upab mida midab dna dnab upb upbb midb midbb dnb dnbb mdac
++ upa upab mida midab dna dnab upb upbb midb midbb dnb dnbb sabh sbbh mdac
 
 * stage-2 load: the next stage samples on path A, strobes held low.
 * Its opamp is left unbiased because only its input side loads the DUT.
-xload vdd 0 outp outn lp ln refp refn vcm ibl hi lo lo hi hi lo lo hi
-+ lo hi lo hi lo hi lo hi hi lo lo hi mdac
+xload vdd 0 outp outn lp ln refp refn vcm ibl bh lo lo hi bh lo lo hi
++ lo hi lo hi lo hi lo hi bh lo lo hi lo bh mdac
 vt5 t5 0 0.975
 vt3 t3 0 0.825
 xcmph vdd 0 outp outn t5 t3 lo chp chn comparator
@@ -84,14 +75,15 @@ rcf_bn xdut.top_bn xdut.cf_bn {rdc}
 
 * A plain resistor from the CMFB node to a fixed voltage would open the CM
 * loop at DC and leave the output CM undefined. Each CMFB cap gets its
-* refreshed voltage as a source in series with rcmfb instead.
-vcb_ap xdut.cmo_ap cb_ap {vcmfb}
+* refreshed voltage, VCM minus the cell's own cmref, as a controlled source
+* in series with rcmfb instead.
+ecb_ap xdut.cmo_ap cb_ap vcm xdut.cmref 1
 rcb_ap cb_ap xdut.cmc_ap {rcmfb}
-vcb_an xdut.cmo_an cb_an {vcmfb}
+ecb_an xdut.cmo_an cb_an vcm xdut.cmref 1
 rcb_an cb_an xdut.cmc_an {rcmfb}
-vcb_bp xdut.cmo_bp cb_bp {vcmfb}
+ecb_bp xdut.cmo_bp cb_bp vcm xdut.cmref 1
 rcb_bp cb_bp xdut.cmc_bp {rcmfb}
-vcb_bn xdut.cmo_bn cb_bn {vcmfb}
+ecb_bn xdut.cmo_bn cb_bn vcm xdut.cmref 1
 rcb_bn cb_bn xdut.cmc_bn {rcmfb}
 
 * excitation
@@ -109,8 +101,8 @@ cdn dn outn {cdrv}
 .ends
 
 .subckt loop_small outp outn sa sab sb sbb sae saeb sbe sbeb upa upab mida midab dna dnab
-+ upb upbb midb midbb dnb dnbb hi lo
-+ inj_a=0 drive_diff=0 cdrv=1e-18
++ upb upbb midb midbb dnb dnbb sabh sbbh hi lo bh
++ inj_a=0 drive_diff=0 drive_ref=0 cdrv=1e-18
 
 vsup  sup   0    {vdd}
 rsup  sup   vdd  0.2
@@ -118,18 +110,22 @@ vrp   rp_s  0    1.2
 rrp   rp_s  refp 50
 vrn   rn_s  0    0.6
 rrn   rn_s  refn 50
-vcm   cm_s  0    0.9
+vcm   cm_s  0    dc 0.9 ac {drive_ref}
 rcm   cm_s  vcm  50
 vin   in_s  0    0.9
 rinp  in_s  inp  50
 rinn  in_s  inn  50
-ibias ib    0    20u
+xbias vdd 0 lo ib ib2 ib3 ib4 ib5 bias
+xpl2  vdd ib2 pload
+xpl3  vdd ib3 pload
+xpl4  vdd ib4 pload
+xpl5  vdd ib5 pload
 
 xdut vdd 0 inp inn outp outn refp refn vcm ib sa sab sb sbb sae saeb sbe sbeb
-+ upa upab mida midab dna dnab upb upbb midb midbb dnb dnbb mdac_small
++ upa upab mida midab dna dnab upb upbb midb midbb dnb dnbb sabh sbbh mdac_small
 
-xload vdd 0 outp outn lp ln refp refn vcm ibl hi lo lo hi hi lo lo hi
-+ lo hi lo hi lo hi lo hi hi lo lo hi mdac_small
+xload vdd 0 outp outn lp ln refp refn vcm ibl bh lo lo hi bh lo lo hi
++ lo hi lo hi lo hi lo hi bh lo lo hi lo bh mdac_small
 vt5 t5 0 0.975
 vt3 t3 0 0.825
 xcmph vdd 0 outp outn t5 t3 lo chp chn comparator
@@ -144,13 +140,13 @@ rcf_bp xdut.top_bp xdut.cf_bp {rdc}
 rcs_bn xdut.top_bn xdut.cs_bn {rdc}
 rcf_bn xdut.top_bn xdut.cf_bn {rdc}
 
-vcb_ap xdut.cmo_ap cb_ap {vcmfbs}
+ecb_ap xdut.cmo_ap cb_ap vcm xdut.cmref 1
 rcb_ap cb_ap xdut.cmc_ap {rcmfb}
-vcb_an xdut.cmo_an cb_an {vcmfbs}
+ecb_an xdut.cmo_an cb_an vcm xdut.cmref 1
 rcb_an cb_an xdut.cmc_an {rcmfb}
-vcb_bp xdut.cmo_bp cb_bp {vcmfbs}
+ecb_bp xdut.cmo_bp cb_bp vcm xdut.cmref 1
 rcb_bp cb_bp xdut.cmc_bp {rcmfb}
-vcb_bn xdut.cmo_bn cb_bn {vcmfbs}
+ecb_bn xdut.cmo_bn cb_bn vcm xdut.cmref 1
 rcb_bn cb_bn xdut.cmc_bn {rcmfb}
 
 iia_p 0 xdut.cs_ap dc 0 ac {inj_a}
@@ -163,25 +159,36 @@ cdn dn outn {cdrv}
 .ends
 
 * ------------------------------------------------------------------------------
-* Phase levels
+* Phase levels and bias loads
 * ------------------------------------------------------------------------------
 
 vhi hi 0 {vdd}
 vlo lo 0 0
+vbh bh 0 {vbst}
+
+* Diode loads for the bias outputs that feed no stage core here
+.subckt pload VDD IBIAS
+xdiode IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+.ends pload
 
 * ------------------------------------------------------------------------------
 * Loops: run 1 closed with injection, run 2 outputs driven
 * ------------------------------------------------------------------------------
 
 * path A amplifies: SB high, path B samples on SBE, DAC at MID
-xa1 oa1p oa1n lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo loop inj_a=1u
-xa2 oa2p oa2n lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo loop drive_diff=1 cdrv=1
-xb1 ob1p ob1n hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi lo lo hi hi lo loop inj_b=1u
-xb2 ob2p ob2n hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi hi lo lo hi hi lo loop drive_diff=1 cdrv=1
-xs1 os1p os1n lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo loop_small inj_a=1u
-xs2 os2p os2n lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo loop_small drive_diff=1 cdrv=1
-xc1 oc1p oc1n lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo loop inj_cm=1u
-xc2 oc2p oc2n lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi hi lo loop drive_cm=1 cdrv=1
+xa1 oa1p oa1n lo hi bh lo lo hi bh lo lo hi bh lo lo hi lo hi lo hi lo hi bh lo hi lo bh loop inj_a=1u
+xa2 oa2p oa2n lo hi bh lo lo hi bh lo lo hi bh lo lo hi lo hi lo hi lo hi bh lo hi lo bh loop drive_diff=1 cdrv=1
+xb1 ob1p ob1n bh lo lo hi bh lo lo hi lo hi lo hi lo hi lo hi bh lo lo hi lo bh hi lo bh loop inj_b=1u
+xb2 ob2p ob2n bh lo lo hi bh lo lo hi lo hi lo hi lo hi lo hi bh lo lo hi lo bh hi lo bh loop drive_diff=1 cdrv=1
+xs1 os1p os1n lo hi bh lo lo hi bh lo lo hi bh lo lo hi lo hi lo hi lo hi bh lo hi lo bh loop_small inj_a=1u
+xs2 os2p os2n lo hi bh lo lo hi bh lo lo hi bh lo lo hi lo hi lo hi lo hi bh lo hi lo bh loop_small drive_diff=1 cdrv=1
+xc1 oc1p oc1n lo hi bh lo lo hi bh lo lo hi bh lo lo hi lo hi lo hi lo hi bh lo hi lo bh loop inj_cm=1u
+xc2 oc2p oc2n lo hi bh lo lo hi bh lo lo hi bh lo lo hi lo hi lo hi lo hi bh lo hi lo bh loop drive_cm=1 cdrv=1
+* The servo compares repd with VCM, so an AC VCM is a series injection at
+* its input: T = v(repd) / (v(vcm) - v(repd)).
+xr1 or1p or1n lo hi bh lo lo hi bh lo lo hi bh lo lo hi lo hi lo hi lo hi bh lo hi lo bh loop drive_ref=1
+xr2 or2p or2n lo hi bh lo lo hi bh lo lo hi bh lo lo hi lo hi lo hi lo hi bh lo hi lo bh loop_small drive_ref=1
 
 .control
 op
@@ -192,7 +199,7 @@ op
 
 let cm_err = 0
 let diff = 0
-foreach dut a1 a2 b1 b2 s1 s2 c1 c2
+foreach dut a1 a2 b1 b2 s1 s2 c1 c2 r1 r2
   let vsp = v(x{$dut}.xdut.sump)
   let vsn = v(x{$dut}.xdut.sumn)
   let vop = v(o{$dut}p)
@@ -245,7 +252,19 @@ foreach pair a b s
   let pm_{$pair} = 180 + phx
   let fx_{$pair} = fx / 1e6
   let gain_{$pair} = db(amag[0])
-  let beta_{$pair} = mag(bt[0])
+
+  * beta where |A| = 2 against the network's own capacitive value at 1 MHz
+  let btmag = mag(bt)
+  let b1m = -1
+  let bx = -1
+  meas ac b1m find btmag at = 1e6
+  meas ac bx find btmag at = fx
+  if (b1m <= 0) | (bx <= 0)
+    echo "stability: no beta reading for loop $pair"
+    quit 1
+  end
+  let beta_ratio_{$pair} = bx / b1m
+  let beta_{$pair} = b1m
 end
 echo "phase_margin_a_deg = $&pm_a"
 echo "phase_margin_b_deg = $&pm_b"
@@ -255,6 +274,10 @@ echo "a_cross_b_mhz = $&fx_b"
 echo "a_cross_small_mhz = $&fx_s"
 echo "dc_gain_db = $&gain_a"
 echo "dc_gain_small_db = $&gain_s"
+echo "beta_ratio_a = $&beta_ratio_a"
+echo "beta_ratio_b = $&beta_ratio_b"
+echo "beta_ratio_small = $&beta_ratio_s"
+echo "beta_1mhz_a = $&beta_a"
 
 * ------------------------------------------------------------------------------
 * CM loop through the SC CMFB
@@ -278,6 +301,31 @@ let cm_pm = 180 + phcm
 let fcm_mhz = fcm / 1e6
 echo "cm_phase_margin_deg = $&cm_pm"
 echo "cm_cross_mhz = $&fcm_mhz"
+
+* ------------------------------------------------------------------------------
+* cmref servo: replica loads to repd, OTA back to cmref
+* ------------------------------------------------------------------------------
+
+foreach servo 1 2
+  let lsv = v(xr{$servo}.xdut.repd) / (v(xr{$servo}.vcm) - v(xr{$servo}.xdut.repd))
+  let lsvmag = mag(lsv)
+  let ph = 180 / pi * cph(lsv)
+  let ph = ph - 360 * floor((ph[0] + 180) / 360)
+  let fsv = -1
+  let phsv = -1000
+  meas ac fsv when lsvmag = 1 fall = 1
+  meas ac phsv find ph at = fsv
+  if (fsv < 0) | (phsv < -999)
+    echo "stability: no unity crossing of servo loop $servo"
+    quit 1
+  end
+  let servo_pm_{$servo} = 180 + phsv
+  let servo_f_{$servo} = fsv / 1e6
+end
+echo "servo_phase_margin_deg = $&servo_pm_1"
+echo "servo_phase_margin_small_deg = $&servo_pm_2"
+echo "servo_cross_mhz = $&servo_f_1"
+echo "servo_cross_small_mhz = $&servo_f_2"
 
 * CPU record for the simulation-time table
 rusage time

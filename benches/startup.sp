@@ -12,7 +12,7 @@ Vsupply_fast  SUPPLY_FAST  0            PWL(0 0 10n 0 110n {vdd})
 Rsupply_fast  SUPPLY_FAST  VDD_FAST     0.2
 Vpd_fast      PDSRC_FAST   0            0
 Rpd_fast      PDSRC_FAST   PD_FAST      1k
-xfast VDD_FAST 0 PD_FAST IBF1 IBF2 IBF3 IBF4 bias
+xfast VDD_FAST 0 PD_FAST IBF1 IBF2 IBF3 IBF4 IBF5 bias
 
 Vmeter_fast   VDD_FAST     METER_FAST   0
 XLF1 IBF1 IBF1 METER_FAST VDD_FAST sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -27,7 +27,7 @@ Vsupply_slow  SUPPLY_SLOW  0            PWL(0 0 10n 0 10.01u {vdd})
 Rsupply_slow  SUPPLY_SLOW  VDD_SLOW     0.2
 Vpd_slow      PDSRC_SLOW   0            0
 Rpd_slow      PDSRC_SLOW   PD_SLOW      1k
-xslow VDD_SLOW 0 PD_SLOW IBS1 IBS2 IBS3 IBS4 bias
+xslow VDD_SLOW 0 PD_SLOW IBS1 IBS2 IBS3 IBS4 IBS5 bias
 
 Vmeter_slow   VDD_SLOW     METER_SLOW   0
 XLS1 IBS1 IBS1 METER_SLOW VDD_SLOW sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,7 +42,7 @@ Vsupply_pd    SUPPLY_PD    0            {vdd}
 Rsupply_pd    SUPPLY_PD    VDD_PD       0.2
 Vpd_pd        PDSRC_PD     0            PWL(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd_pd        PDSRC_PD     PD_PD        1k
-xpd VDD_PD 0 PD_PD IBP1 IBP2 IBP3 IBP4 bias
+xpd VDD_PD 0 PD_PD IBP1 IBP2 IBP3 IBP4 IBP5 bias
 
 Vmeter_pd     VDD_PD       METER_PD     0
 XLP1 IBP1 IBP1 METER_PD   VDD_PD   sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -70,7 +70,9 @@ tran 1n $record 0 2n
 
 * Settled current is the value at the end of the record. A start counts as
 * failed (record length) when that current is below a quarter of the tt value,
-* because a circuit that never left zero is also inside its own 5 % band.
+* because a circuit that never left zero is also inside its own 5 % band, or
+* when a supply-ramp branch settles more than 5 % away from the PD-release
+* branch, because a start at a wrong current is no start.
 let record   = $record
 let minimum  = 5e-6
 let origin   = vector(3)
@@ -95,6 +97,12 @@ foreach meter i(Vmeter_fast) i(Vmeter_slow) i(Vmeter_pd)
   let result[index]  = start
   let settled[index] = final
   let index = index + 1
+end
+let reference = settled[2]
+foreach branch 0 1
+  if abs(settled[$branch] - reference) gt 0.05 * abs(reference)
+    let result[$branch] = record
+  end
 end
 
 let start_fast_us = result[0] * 1e6

@@ -19,11 +19,11 @@ rrefn   refn_src refn 50
 vcm     cm_src   0 0.9
 rcm     cm_src   cm 50
 
-* ---- Clock, and PD released at 30 ns and again at 1130 ns --------------------
+* ---- Clock, and PD released at 30 ns (CLK low) and at 722 ns (CLK high) -----
 vclk    clk_src  0 pulse(0 {vdd} 1n 100p 100p 8.2333n 16.6667n)
 rclk    clk_src  clk 50
-vpd     pd_src   0 pwl(0 {vdd} 29.5n {vdd} 30.5n 0 1079.5n 0 1080.5n {vdd}
-+                      1129.5n {vdd} 1130.5n 0)
+vpd     pd_src   0 pwl(0 {vdd} 29.5n {vdd} 30.5n 0 669.5n 0 670.5n {vdd}
++                      721.5n {vdd} 722.5n 0)
 rpd     pd_src   pd 1k
 
 * ---- Input at mid-bin of code 43 ---------------------------------------------
@@ -39,7 +39,7 @@ xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 * ------------------------------------------------------------------------------
 * After a long power-down the nets that PD leaves floating have leaked to a
 * rail. The record starts with them at VSS. During the second power-down,
-* bench-only switches pull them to VDD from 1100 to 1120 ns and then open,
+* bench-only switches pull them to VDD from 690 to 710 ns and then open,
 * because a second run after reset cannot restart the Icarus co-simulation.
 * stage 1
 .ic v(xdut.xanalog.r1p)=0 v(xdut.xanalog.r1n)=0 v(xdut.xanalog.xstage1.xcore.sump)=0
@@ -196,10 +196,10 @@ sforce107 xdut.xanalog.xstage4.xcore.s1p       rail force 0 bench_switch
 sforce108 xdut.xanalog.xstage4.xcore.s1n       rail force 0 bench_switch
 
 vrail   rail     0 {vdd}
-vforce  force    0 pwl(0 0 1100n 0 1100.5n {vdd} 1119.5n {vdd} 1120n 0)
+vforce  force    0 pwl(0 0 690n 0 690.5n {vdd} 709.5n {vdd} 710n 0)
 .model bench_switch sw(vt={vdd / 2} vh=0.1 ron=100 roff=1e15)
 
-.tran 0.5n 2180n uic
+.tran 0.5n 1372n uic
 .save v(clk) v(inp) v(inn) v(pd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 
 .control

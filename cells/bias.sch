@@ -11,6 +11,7 @@ C {opin.sym} -400 -180 0 0 {name=p4 lab=IB1}
 C {opin.sym} -400 -140 0 0 {name=p5 lab=IB2}
 C {opin.sym} -400 -100 0 0 {name=p6 lab=IB3}
 C {opin.sym} -400 -60 0 0 {name=p7 lab=IB4}
+C {opin.sym} -400 -20 0 0 {name=p8 lab=IB5}
 C {sky130_fd_pr/pfet_01v8.sym} -200 100 0 0 {name=MI1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 130 0 0 {name=l1 lab=PDB}
 C {lab_pin.sym} -220 100 0 0 {name=l2 lab=PD}
@@ -143,3 +144,12 @@ C {lab_pin.sym} 1200 530 0 0 {name=l89 lab=VSS}
 C {capa.sym} 1300 500 0 0 {name=Cw_ib4 m=1 value=20f}
 C {lab_pin.sym} 1300 470 0 0 {name=l90 lab=IB4}
 C {lab_pin.sym} 1300 530 0 0 {name=l91 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 500 0 0 {name=MO5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 470 0 0 {name=l92 lab=IB5}
+C {lab_pin.sym} 620 500 0 0 {name=l93 lab=VN}
+C {lab_pin.sym} 660 530 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 660 500 0 0 {name=l95 lab=VSS}
+T {switch gate boost} 680 480 0 0 0.2 0.2 {}
+C {capa.sym} 1400 500 0 0 {name=Cw_ib5 m=1 value=20f}
+C {lab_pin.sym} 1400 470 0 0 {name=l96 lab=IB5}
+C {lab_pin.sym} 1400 530 0 0 {name=l97 lab=VSS}

@@ -5,34 +5,73 @@ V {}
 S {}
 E {}
 T {comparator.sch  -  four-input StrongARM with SR latch} -400 -520 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TAIL}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=CLK}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {tail, decision 0.36 ns at 10 mV, tt} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M1 L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=X}
-C {lab_pin.sym} 380 30 0 0 {name=l6 lab=TAIL}
-C {lab_pin.sym} 340 0 0 0 {name=l7 lab=INP}
-C {lab_pin.sym} 380 0 0 0 {name=l8 lab=VSS}
-T {input pair, 2.1 um2 each, four devices give 7.6 mV at 5.5 mV um} 420 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 0 0 0 {name=M2 L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=X}
-C {lab_pin.sym} 740 30 0 0 {name=l10 lab=TAIL}
-C {lab_pin.sym} 700 0 0 0 {name=l11 lab=REFN}
-C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
-T {threshold pair, same size so the thresholds track the signal} 780 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 0 0 0 {name=M3 L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=Y}
-C {lab_pin.sym} 1100 30 0 0 {name=l14 lab=TAIL}
-C {lab_pin.sym} 1060 0 0 0 {name=l15 lab=INN}
-C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=M4 L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 0 {name=l17 lab=Y}
-C {lab_pin.sym} 1460 30 0 0 {name=l18 lab=TAIL}
-C {lab_pin.sym} 1420 0 0 0 {name=l19 lab=REFP}
-C {lab_pin.sym} 1460 0 0 0 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -1300 0 0 {name=MI1 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -1330 0 0 {name=l201 lab=X}
+C {lab_pin.sym} 20 -1270 0 0 {name=l202 lab=S1}
+C {lab_pin.sym} -20 -1300 0 0 {name=l203 lab=INP}
+C {lab_pin.sym} 20 -1300 0 0 {name=l204 lab=VSS}
+T {input device, 1.6 um2, 4.3 mV of Vth spread} 60 -1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -1300 0 0 {name=MI2 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 -1330 0 0 {name=l205 lab=Y}
+C {lab_pin.sym} 380 -1270 0 0 {name=l206 lab=S2}
+C {lab_pin.sym} 340 -1300 0 0 {name=l207 lab=REFP}
+C {lab_pin.sym} 380 -1300 0 0 {name=l208 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -1300 0 0 {name=MI3 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 -1330 0 0 {name=l209 lab=X}
+C {lab_pin.sym} 740 -1270 0 0 {name=l210 lab=S3}
+C {lab_pin.sym} 700 -1300 0 0 {name=l211 lab=REFN}
+C {lab_pin.sym} 740 -1300 0 0 {name=l212 lab=VSS}
+T {threshold devices, same size as the signal devices} 780 -1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -1300 0 0 {name=MI4 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1100 -1330 0 0 {name=l213 lab=Y}
+C {lab_pin.sym} 1100 -1270 0 0 {name=l214 lab=S4}
+C {lab_pin.sym} 1060 -1300 0 0 {name=l215 lab=INN}
+C {lab_pin.sym} 1100 -1300 0 0 {name=l216 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1440 -1300 0 0 {name=RS1 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 -1330 0 0 {name=l217 lab=S1}
+C {lab_pin.sym} 1440 -1270 0 0 {name=l218 lab=K1}
+C {lab_pin.sym} 1420 -1300 0 0 {name=l219 lab=VSS}
+T {degeneration, about 2 kohm, linearizes each input current} 1480 -1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 -1300 0 0 {name=RS2 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -1330 0 0 {name=l220 lab=S2}
+C {lab_pin.sym} 1800 -1270 0 0 {name=l221 lab=K2}
+C {lab_pin.sym} 1780 -1300 0 0 {name=l222 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2160 -1300 0 0 {name=RS3 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2160 -1330 0 0 {name=l223 lab=S3}
+C {lab_pin.sym} 2160 -1270 0 0 {name=l224 lab=K3}
+C {lab_pin.sym} 2140 -1300 0 0 {name=l225 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2520 -1300 0 0 {name=RS4 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2520 -1330 0 0 {name=l226 lab=S4}
+C {lab_pin.sym} 2520 -1270 0 0 {name=l227 lab=K4}
+C {lab_pin.sym} 2500 -1300 0 0 {name=l228 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1040 0 0 {name=MT1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -1070 0 0 {name=l229 lab=K1}
+C {lab_pin.sym} 20 -1010 0 0 {name=l230 lab=VSS}
+C {lab_pin.sym} -20 -1040 0 0 {name=l231 lab=CLK}
+C {lab_pin.sym} 20 -1040 0 0 {name=l232 lab=VSS}
+T {tail switch, its Ron small against RS} 60 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -1040 0 0 {name=MT2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -1070 0 0 {name=l233 lab=K2}
+C {lab_pin.sym} 380 -1010 0 0 {name=l234 lab=VSS}
+C {lab_pin.sym} 340 -1040 0 0 {name=l235 lab=CLK}
+C {lab_pin.sym} 380 -1040 0 0 {name=l236 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -1040 0 0 {name=MT3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 -1070 0 0 {name=l237 lab=K3}
+C {lab_pin.sym} 740 -1010 0 0 {name=l238 lab=VSS}
+C {lab_pin.sym} 700 -1040 0 0 {name=l239 lab=CLK}
+C {lab_pin.sym} 740 -1040 0 0 {name=l240 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -1040 0 0 {name=MT4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 -1070 0 0 {name=l241 lab=K4}
+C {lab_pin.sym} 1100 -1010 0 0 {name=l242 lab=VSS}
+C {lab_pin.sym} 1060 -1040 0 0 {name=l243 lab=CLK}
+C {lab_pin.sym} 1100 -1040 0 0 {name=l244 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -1040 0 0 {name=CNP model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1440 -1070 0 0 {name=l245 lab=INP}
+C {lab_pin.sym} 1440 -1010 0 0 {name=l246 lab=CLK}
+T {6 fF, cancels the input charge drawn at the strobe} 1480 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -1040 0 0 {name=CNN model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -1070 0 0 {name=l247 lab=INN}
+C {lab_pin.sym} 1800 -1010 0 0 {name=l248 lab=CLK}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l21 lab=A}
 C {lab_pin.sym} 1820 30 0 0 {name=l22 lab=X}

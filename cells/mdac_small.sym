@@ -101,5 +101,11 @@ T {DNB} 115 234 0 1 0.2 0.2 {}
 B 5 137.5 257.5 142.5 262.5 {name=DNBB dir=in}
 L 4 120 260 140 260 {}
 T {DNBB} 115 254 0 1 0.2 0.2 {}
+B 5 137.5 277.5 142.5 282.5 {name=SABH dir=in}
+L 4 120 280 140 280 {}
+T {SABH} 115 274 0 1 0.2 0.2 {}
+B 5 137.5 297.5 142.5 302.5 {name=SBBH dir=in}
+L 4 120 300 140 300 {}
+T {SBBH} 115 294 0 1 0.2 0.2 {}
 T {@symname} -60 350 0 0 0.3 0.3 {}
 T {@name} -60 -50 0 0 0.3 0.3 {}

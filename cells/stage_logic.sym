@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -20 130 -20 {}
-L 4 -130 240 130 240 {}
-L 4 -130 -20 -130 240 {}
-L 4 130 -20 130 240 {}
+L 4 -130 260 130 260 {}
+L 4 -130 -20 -130 260 {}
+L 4 130 -20 130 260 {}
 T {@symname} -60 -50 0 0 0.3 0.3 {}
 T {@name} 135 -40 0 0 0.2 0.2 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=VDD dir=inout}
@@ -19,24 +19,27 @@ T {VDD} -125 -4 0 0 0.2 0.2 {}
 B 5 -152.5 17.5 -147.5 22.5 {name=VSS dir=inout}
 L 4 -150 20 -130 20 {}
 T {VSS} -125 16 0 0 0.2 0.2 {}
-B 5 -152.5 37.5 -147.5 42.5 {name=CH dir=in}
+B 5 -152.5 37.5 -147.5 42.5 {name=VB dir=inout}
 L 4 -150 40 -130 40 {}
-T {CH} -125 36 0 0 0.2 0.2 {}
-B 5 -152.5 57.5 -147.5 62.5 {name=CL dir=in}
+T {VB} -125 36 0 0 0.2 0.2 {}
+B 5 -152.5 57.5 -147.5 62.5 {name=CH dir=in}
 L 4 -150 60 -130 60 {}
-T {CL} -125 56 0 0 0.2 0.2 {}
-B 5 -152.5 77.5 -147.5 82.5 {name=GA dir=in}
+T {CH} -125 56 0 0 0.2 0.2 {}
+B 5 -152.5 77.5 -147.5 82.5 {name=CL dir=in}
 L 4 -150 80 -130 80 {}
-T {GA} -125 76 0 0 0.2 0.2 {}
-B 5 -152.5 97.5 -147.5 102.5 {name=GB dir=in}
+T {CL} -125 76 0 0 0.2 0.2 {}
+B 5 -152.5 97.5 -147.5 102.5 {name=GA dir=in}
 L 4 -150 100 -130 100 {}
-T {GB} -125 96 0 0 0.2 0.2 {}
-B 5 -152.5 117.5 -147.5 122.5 {name=SA dir=in}
+T {GA} -125 96 0 0 0.2 0.2 {}
+B 5 -152.5 117.5 -147.5 122.5 {name=GB dir=in}
 L 4 -150 120 -130 120 {}
-T {SA} -125 116 0 0 0.2 0.2 {}
-B 5 -152.5 137.5 -147.5 142.5 {name=SB dir=in}
+T {GB} -125 116 0 0 0.2 0.2 {}
+B 5 -152.5 137.5 -147.5 142.5 {name=SA dir=in}
 L 4 -150 140 -130 140 {}
-T {SB} -125 136 0 0 0.2 0.2 {}
+T {SA} -125 136 0 0 0.2 0.2 {}
+B 5 -152.5 157.5 -147.5 162.5 {name=SB dir=in}
+L 4 -150 160 -130 160 {}
+T {SB} -125 156 0 0 0.2 0.2 {}
 B 5 147.5 -2.5 152.5 2.5 {name=UPA dir=out}
 L 4 130 0 150 0 {}
 T {UPA} 125 -4 0 1 0.2 0.2 {}

@@ -80,8 +80,7 @@ fix and the test or run that covers it.
        15.3 to 16.3 ns against 14.6 ns available.
      - Blocks settling at ss
      - Opamp sized at ss for 250 MHz GBW and 0.3 V/ns.
-     - residue bench at every corner. This round runs tt; ss and ff follow
-       with the corner work.
+     - residue bench at every corner
    * - R9
      - About 1,300 MOSFETs run at 8.5 to 11.6 CPU-min per simulated us, so
        the ramp alone can take 37 minutes.
@@ -127,3 +126,190 @@ fix and the test or run that covers it.
      - At the frequency where abs(A) = 2 the phase of the whole loop is
        taken, with the feedback network measured from output to opamp input.
      - stability bench
+
+2 Review of the first converter
+===============================
+
+The first converter was read again with short operating-point runs at the
+three corners. The table gives each failing case, its severity, the fix and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - At ss, 1.62 V, -40 C a TG of nfet_01v8_lvt and pfet_01v8 measures
+       46 kohm at 0.9 V, so every mid-rail switch is open, the loop gain
+       where abs(A) = 2 is 0.1 and the converter misses codes.
+     - Blocks every row at ss
+     - NMOS gates of every TG of the signal path, DAC and CMFB driven from
+       the regulated rail VB by the boost cell and the boosted drivers of
+       stage_logic.
+     - boost bench rows (VB, stress, on-resistance of each switch kind);
+       every transistor row at ss
+   * - V2
+     - The stability bench fed the opamp an ideal 20 uA and took its refresh
+       voltages from a table chosen by the supply.
+     - Wrong figures at ss and ff
+     - IBIAS from a bias cell in every copy, refresh voltage VCM minus the
+       cell's own cmref from a controlled source, abs(beta) where abs(A) = 2
+       held within 0.8 to 1.25 of its value at 1 MHz.
+     - stability bench (beta_ratio rows)
+   * - V3
+     - The input TG spread from 314 ohm to 1.23 kohm at tt, 92 ps against
+       100 fF, while its comment claimed 30 ps.
+     - Costs SNDR margin
+     - Input TG 6 / 12 um with the NMOS gate boosted, at most 40 ps of Ron C
+       spread at any corner (about -55 dBc at 29 MHz), comment replaced.
+     - boost bench ron_input row; doc/design/mdac.md section 10
+   * - V4
+     - The residue bench held only +-0.59 V, so the DAC mid switch and the
+       tracking of each path were never judged.
+     - Hides a slow switch
+     - d = 0, 1 and 2 residues after full-scale ones on both paths and a
+       29 MHz sine segment, each judged against the charge held on Cs and Cf
+       with the stage's own decision, each path's lag printed.
+     - residue bench (settling, residue_decisions and path_lag_mismatch
+       rows); measurement tests post-residue
+   * - V5
+     - About 650 um of off pfet_01v8 pull-ups drew 29.9 uA in PD at ff 85 C.
+     - Misses the stretch row
+     - Pull-ups of nodes that are low in PD are pfet_01v8_hvt or long
+       pfet_01v8 in clockgen and stage_logic, the boost cell is off in PD.
+     - powerdown bench; clocks and boost bench PD current rows
+   * - V6
+     - Four wrong non-zero codes after each PD release.
+     - Confuses a user
+     - Release counter in the DEC holds D at 0 for eight DEC clocks.
+     - wake bench wake_wrong_codes row; tests/dec_release_tb.sv
+   * - V7
+     - A release while CLK is high gives an asynchronous first strobe and a
+       short first P1.
+     - Rare wrong start
+     - PD release and entry synchronized to a CLK falling edge in clockgen.
+     - clocks bench (first_phase, first_strobe rows), releases with CLK high
+       and just before a CLK fall; wake bench releases with CLK low and high
+   * - V8
+     - The four-input StrongARM's trip point moves with the signal CM, and
+       the flash kickback drops R4's CM by 75 mV, so codes 0 and 63 are lost.
+     - Blocks inl
+     - See doc/design/comparator.md.
+     - trip bench CM and overdrive sweep; ramp bench R4 CM record
+   * - V9
+     - The measurement tests passed with abs() removed, the wake tolerance
+       doubled, a never-settled fallback of 0, the expected code from the
+       last code, and worst-of picks reading one path or one release.
+     - A broken converter could pass
+     - Tests with the worse value first and last, a residue record of known
+       answer, a test for each of those changes.
+     - tests/test_measure.tcl; each change was applied to a copy and the
+       tests failed under every one of them
+   * - V10
+     - The supply-ramp start-up branches were judged only against their own
+       final current, so a start at 2.6 times the design current passed.
+     - startup row blind
+     - Each branch must settle within 5 % of the PD-release branch.
+     - startup bench and its planted fault
+   * - V11
+     - A wake-up that never settles read as the time PD stayed low.
+     - wakeup row could pass a dead converter
+     - A release that never settles gives no figure and fails the bench,
+       whatever the record length.
+     - measurement test post-wake-never
+   * - V12
+     - The cmref servo had only a hand estimate of its crossover.
+     - A loop unshown
+     - Loop gain from an AC VCM, which is a series injection at the servo's
+       input, in the stability bench.
+     - stability bench (servo_phase_margin rows)
+   * - V13
+     - The pending list left out unbuilt parts, several documents
+       contradicted the recorded run, the simulation-time table skipped a
+       missing run.
+     - Hygiene
+     - Pending list completed, documents rewritten from the final run, the
+       simulation-time script fails on a bench without a run.
+     - signoff/pending, README, doc/simulation_time.md
+
+3 Review of the switch-drive change
+===================================
+
+The switch-drive section of the plan was read by one reviewer with only the
+specification, the limits file and the plan. The table gives each finding and
+what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The equalizer's NMOS gates sit on the complement phases, which were
+       not boosted, so the 0.97 % memory returns at ss.
+     - Blocks settling at ss
+     - Boosted complements P1BH and P2BH drive the equalizer NMOS gates
+       (ports SABH, SBBH of the stage cores).
+     - residue bench at ss
+   * - P2
+     - Over-range residues take a switch channel to 0.33 V, and after a PD
+       release nodes start near 0 V, so a VB that follows VDD overstresses
+       the oxide.
+     - Device stress
+     - VB regulated against VREFP to 2.2 V, held at VDD until the bias has
+       settled.
+     - boost bench (boost_vb rows, boost_stress over a record with an
+       over-range channel, PD entry and release)
+   * - P3
+     - A thin-oxide stage between VB and VSS puts VB across an oxide.
+     - Device stress
+     - Every device on VB or VPUMP is thick-oxide.
+     - boost_stress row
+   * - P4
+     - A fixed window on abs(L) refuses healthy loops, because beta is near
+       0.4 with the summing-node parasitics.
+     - False failures
+     - abs(beta) where abs(A) = 2 against its own value at 1 MHz.
+     - stability bench (beta_ratio rows)
+   * - P5
+     - A 29 MHz sine makes a shared tracking delay count as settling error.
+     - False failures
+     - Ideal residue from the held charge, lag printed per path.
+     - residue bench; measurement test post-residue
+   * - P6
+     - The VREFP DAC switches measured 2.5 kohm at ss with rail drive.
+     - Costs margin
+     - Boosted, and 4 / 8 um in mdac.
+     - boost bench ron_dac_vrefp row
+   * - P7
+     - The input spread budget of 30 ps was stricter than the -45 dBc it
+       serves.
+     - Hygiene
+     - Budget stated as a distortion, about omega dtau / 4.
+     - doc/design/mdac.md section 10; the model's tracking parameters later
+   * - P8
+     - A central boost cell would delay only the d = 1 DAC enables.
+     - Costs settling time
+     - Boosted drivers in each stage_logic.
+     - residue bench d = 1 residues; dac_enable_delay row
+   * - P9
+     - A release counter of seven DEC clocks lets one code with d1 = 0
+       through.
+     - A wrong code at each wake-up
+     - Eight DEC clocks.
+     - tests/dec_release_tb.sv; wake bench wake_wrong_codes row
+   * - P10
+     - The plan said both early phases fall on the same CLK edge.
+     - Hygiene
+     - Alternate edges through matched stages.
+     - sampling_skew and boost_skew rows
+

@@ -68,8 +68,32 @@ module snepa_dec (
   assign sum = {d1_delay[3], 4'b0} + {d2_delay[2], 3'b0} + {d3_delay[1], 2'b0}
              + {d4_delay, 1'b0} + f;
 
+  // Release counter
+  // The pipeline still holds charge frozen when PD rose, and the stage-1
+  // decision of the first sample after release falls in the synchronizer's
+  // second clock, so the first code built only from new samples is
+  // registered on the eighth falling edge after the release. The boosted
+  // switch rail comes up only after the bias, about 0.12 us after the
+  // release at ss, so the samples of the first periods are still taken with
+  // rail-level gates. The code is held at zero for twelve falling edges,
+  // which covers both. A thermometer count is used so that a DEC started
+  // without a PD pulse still leaves the unknown state in simulation.
+  localparam int ReleaseClocks = 12;
+  localparam int CountLength   = ReleaseClocks - 3;
+
+  logic [CountLength-1:0] release_count;
+  logic                   released;
+
+  assign released = release_count[CountLength-1];
+
   always_ff @(negedge clock or posedge reset)
-    if (reset) code <= '0;
-    else       code <= sum[5:0];
+    if (reset) release_count <= '0;
+    else       release_count <= {release_count[CountLength-2:0], 1'b1};
+
+  // Output register
+  always_ff @(negedge clock or posedge reset)
+    if (reset)         code <= '0;
+    else if (released) code <= sum[5:0];
+    else               code <= '0;
 
 endmodule

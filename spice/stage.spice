@@ -2,28 +2,31 @@
 * stage.spice  -  Pipeline stage, full and scaled
 * ------------------------------------------------------------------------------
 
-* SA: path A samples (path B amplifies), SB: the reverse. GA, GB: decision
-* windows of path A and B. TH, TL: ladder taps at +Vref/8 and -Vref/8 from VCM,
-* so the comparators trip at +-Vref/4 differential. CH, CL: their decisions.
+* SA: path A samples (path B amplifies), SB: the reverse. SA, SB, SAE, SBE and
+* the equalizer complements SABH, SBBH swing to VB and drive only NMOS gates.
+* SAB, SBB, SAEB, SBEB are rail-level and drive the PMOS gates. SAR, SBR are
+* the rail-level phases for the decision logic. GA, GB: decision windows of
+* path A and B. TH, TL: ladder taps at +Vref/8 and -Vref/8 from VCM, so the
+* comparators trip at +-Vref/4 differential. CH, CL: their decisions.
 
-.subckt stage VDD VSS INP INN OUTP OUTN VREFP VREFN VCM IBIAS
-+ SA SAB SB SBB SAE SAEB SBE SBEB GA GB STROBE TH TL CH CL
+.subckt stage VDD VSS VB INP INN OUTP OUTN VREFP VREFN VCM IBIAS
++ SA SAB SB SBB SAE SAEB SBE SBEB SABH SBBH SAR SBR GA GB STROBE TH TL CH CL
 xcore  VDD VSS INP INN OUTP OUTN VREFP VREFN VCM IBIAS
 +      SA SAB SB SBB SAE SAEB SBE SBEB
-+      UPA UPAB MIDA MIDAB DNA DNAB UPB UPBB MIDB MIDBB DNB DNBB mdac
++      UPA UPAB MIDA MIDAB DNA DNAB UPB UPBB MIDB MIDBB DNB DNBB SABH SBBH mdac
 xhigh  VDD VSS INP INN TH TL STROBE CH CHN comparator
 xlow   VDD VSS INP INN TL TH STROBE CL CLN comparator
-xlogic VDD VSS CH CL GA GB SA SB
+xlogic VDD VSS VB CH CL GA GB SAR SBR
 +      UPA UPAB MIDA MIDAB DNA DNAB UPB UPBB MIDB MIDBB DNB DNBB stage_logic
 .ends stage
 
-.subckt stage_small VDD VSS INP INN OUTP OUTN VREFP VREFN VCM IBIAS
-+ SA SAB SB SBB SAE SAEB SBE SBEB GA GB STROBE TH TL CH CL
+.subckt stage_small VDD VSS VB INP INN OUTP OUTN VREFP VREFN VCM IBIAS
++ SA SAB SB SBB SAE SAEB SBE SBEB SABH SBBH SAR SBR GA GB STROBE TH TL CH CL
 xcore  VDD VSS INP INN OUTP OUTN VREFP VREFN VCM IBIAS
 +      SA SAB SB SBB SAE SAEB SBE SBEB
-+      UPA UPAB MIDA MIDAB DNA DNAB UPB UPBB MIDB MIDBB DNB DNBB mdac_small
++      UPA UPAB MIDA MIDAB DNA DNAB UPB UPBB MIDB MIDBB DNB DNBB SABH SBBH mdac_small
 xhigh  VDD VSS INP INN TH TL STROBE CH CHN comparator
 xlow   VDD VSS INP INN TL TH STROBE CL CLN comparator
-xlogic VDD VSS CH CL GA GB SA SB
+xlogic VDD VSS VB CH CL GA GB SAR SBR
 +      UPA UPAB MIDA MIDAB DNA DNAB UPB UPBB MIDB MIDBB DNB DNBB stage_logic
 .ends stage_small

@@ -281,19 +281,52 @@ proc ::adc::wake_time {reads expected release tolerance} {
 }
 
 # Residue error of one amplification in percent of full scale, against
-# 2 Vin - (d - 1) Vref with d from ideal thresholds at +-Vref/4.
-proc ::adc::residue_error_pct {input residue reference} {
+# 2 Vin - (d - 1) Vref. Without d, d comes from ideal thresholds at +-Vref/4.
+proc ::adc::residue_error_pct {input residue reference {d ""}} {
     variable fullscale
-    set quarter [expr {$reference / 4.0}]
-    if {$input > $quarter} {
-        set d 2
-    } elseif {$input < -$quarter} {
-        set d 0
-    } else {
-        set d 1
+    if {$d eq ""} {
+        set quarter [expr {$reference / 4.0}]
+        if {$input > $quarter} {
+            set d 2
+        } elseif {$input < -$quarter} {
+            set d 0
+        } else {
+            set d 1
+        }
+    } elseif {$d ni {0 1 2}} {
+        error "decision $d is not 0, 1 or 2"
     }
     set ideal [expr {2.0 * $input - ($d - 1) * $reference}]
     return [expr {100.0 * abs($residue - $ideal) / $fullscale}]
+}
+
+# Least-squares lag of held samples behind their source: each sample is a
+# list {source held slope}, and source - held = lag * slope + offset.
+# Returns {lag offset}.
+proc ::adc::lag_fit {samples} {
+    set n [llength $samples]
+    if {$n < 3} {
+        error "a lag needs at least three samples, got $n"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach sample $samples {
+        lassign $sample source held slope
+        set y [expr {$source - $held}]
+        set sx [expr {$sx + $slope}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $slope * $slope}]
+        set sxy [expr {$sxy + $slope * $y}]
+    }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    if {$det <= 1e-12 * $n * $sxx || $sxx == 0.0} {
+        error "the samples' slopes do not vary, so lag and offset cannot be told apart"
+    }
+    set lag [expr {($n * $sxy - $sx * $sy) / $det}]
+    set offset [expr {($sy - $lag * $sx) / $n}]
+    return [list $lag $offset]
 }
 
 proc ::adc::worst {values} {

@@ -65,7 +65,8 @@ foreach folder [lsort [glob -nocomplain -directory [file join $runs spec] -type 
     set log [file join $folder $corner run.log]
     set deck [file join $folder $corner run.sp]
     if {![file exists $log] || ![file exists $deck]} {
-        continue
+        puts stderr "bench $bench has no run at $corner under $runs"
+        exit 1
     }
     if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [read_file $log] -> cpu]} {
         puts stderr "no analysis time in $log"
@@ -100,3 +101,17 @@ if {$wholeTime > 0} {
     puts [format "Whole converter: %.1f CPU-min over %.2f simulated us, %.1f CPU-min per simulated us." \
         $wholeCpu $wholeTime [expr {$wholeCpu / $wholeTime}]]
 }
+
+# Every run folder of the sign-off, all corners and mismatch samples
+set total 0.0
+set count 0
+foreach log [glob -nocomplain [file join $runs spec * * run.log]] {
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [read_file $log] -> cpu]} {
+        puts stderr "no analysis time in $log"
+        exit 1
+    }
+    set total [expr {$total + $cpu}]
+    incr count
+}
+puts ""
+puts [format "All runs: %d ngspice runs, %.1f CPU-min." $count [expr {$total / 60.0}]]

@@ -313,3 +313,270 @@ test post-wake-stale "a code read while PD is high is reported" -setup {
 } -cleanup {
     removeDirectory wake_stale_case
 } -result {0 {{pd_code = 43}}}
+
+# ------------------------------------------------------------------------------
+# Signs and worst-of picks
+# ------------------------------------------------------------------------------
+
+# Transition k moved down by shift LSB: code k appears early.
+proc early {k shift input} {
+    set code [adc::ideal_code $input]
+    set edge [expr {-0.6 + $k * $adc::lsb}]
+    if {$code == $k - 1 && $input >= $edge - $shift * $adc::lsb} {
+        return $k
+    }
+    return $code
+}
+
+# Transition a moved by shiftA and transition b by shiftB, in LSB
+proc two_moves {a shiftA b shiftB input} {
+    foreach k [list $a $b] shift [list $shiftA $shiftB] {
+        if {$shift > 0} {
+            set code [shifted $k $shift $input]
+        } else {
+            set code [early $k [expr {-$shift}] $input]
+        }
+        if {$code != [adc::ideal_code $input]} {
+            return $code
+        }
+    }
+    return [adc::ideal_code $input]
+}
+
+test code-error-below "a code below the ideal one counts by its size, worse first or last" -body {
+    list [adc::code_error {{0.001 29} {0.001 33}}] \
+         [adc::code_error {{0.001 33} {0.001 29}}]
+} -result {3 3}
+
+test inl-below "a transition moved down counts by its size, worse first or last" -body {
+    list [format %.3f [adc::inl [pairs_of [ramp_inputs] {two_moves 20 -0.5 40 0.25}]]] \
+         [format %.3f [adc::inl [pairs_of [ramp_inputs] {two_moves 20 0.25 40 -0.5}]]]
+} -result {0.500 0.500}
+
+test wake-two-off "a code 2 LSB off is not settled" -body {
+    set reads {{1e-7 0} {2e-7 30} {3e-7 34} {4e-7 32} {5e-7 33} {6e-7 32}}
+    format %.1f [expr {1e9 * [adc::wake_time $reads 32 0 1]}]
+} -result 400.0
+
+# Ramp record whose two paths have the given transfer functions
+proc path_ramp {even odd} {
+    set codes {0 0}
+    set index 0
+    set inputs [ramp_inputs]
+    foreach input $inputs {
+        lappend codes [{*}[expr {$index % 2 == 0 ? $even : $odd}] $input]
+        incr index
+    }
+    return [record [concat $inputs {0 0}] $codes]
+}
+
+test post-ramp-odd "a code missing on the odd path alone is found" -setup {
+    set directory [makeDirectory ramp_odd_case]
+    write_record [file join $directory ramp.txt] [path_ramp adc::ideal_code {shifted 41 1.2}]
+} -body {
+    lassign [run_post ramp $directory -latency 2] status output
+    list $status [regexp -inline -line {^missing_codes = .*$} $output]
+} -cleanup {
+    removeDirectory ramp_odd_case
+} -result {0 {{missing_codes = 1}}}
+
+test post-ramp-inl "the INL figure is the worse path, either path" -setup {
+    set first [makeDirectory ramp_inl_even]
+    set second [makeDirectory ramp_inl_odd]
+    write_record [file join $first ramp.txt] [path_ramp {shifted 30 1.0} {shifted 30 0.5}]
+    write_record [file join $second ramp.txt] [path_ramp {shifted 30 0.5} {shifted 30 1.0}]
+} -body {
+    lmap directory [list $first $second] {
+        lassign [run_post ramp $directory -latency 2] status output
+        list $status [regexp -inline -line {^inl_lsb = .*$} $output]
+    }
+} -cleanup {
+    removeDirectory ramp_inl_even
+    removeDirectory ramp_inl_odd
+} -result {{0 {{inl_lsb = 1}}} {0 {{inl_lsb = 1}}}}
+
+test post-wake-worse-first "the wake figure is the slower release when it comes first" -setup {
+    set directory [makeDirectory wake_first_case]
+    write_record [file join $directory wake.txt] [wake_record {0 0 0 0 5 43 43 43 0 0 43 43 43 43 43 43}]
+} -body {
+    lassign [run_post wake $directory] status output
+    list $status [regexp -inline -line {^wakeup_us = .*$} $output]
+} -cleanup {
+    removeDirectory wake_first_case
+} -result {0 {{wakeup_us = 0.03055}}}
+
+test post-wake-tolerance "codes 2 LSB off delay the wake figure" -setup {
+    set directory [makeDirectory wake_tolerance_case]
+    write_record [file join $directory wake.txt] [wake_record {0 0 41 45 41 43 43 43 0 0 43 43 43 43 43 43}]
+} -body {
+    lassign [run_post wake $directory] status output
+    list $status [regexp -inline -line {^wakeup_low_us = .*$} $output]
+} -cleanup {
+    removeDirectory wake_tolerance_case
+} -result {0 {{wakeup_low_us = 0.03055}}}
+
+test post-wake-never "a release that never settles fails and prints no wake figure" -setup {
+    set directory [makeDirectory wake_never_case]
+    write_record [file join $directory wake.txt] [wake_record {0 0 20 30 43 43 30 20 0 0 43 43 43 43 43 43}]
+} -body {
+    lassign [run_post wake $directory] status output
+    list $status [regexp -all -line {^wakeup_us = } $output] [regexp -all -line {^wakeup_low_us = } $output]
+} -cleanup {
+    removeDirectory wake_never_case
+} -result {1 0 0}
+
+test post-wake-offset "codes settled 2 LSB off the input's code never wake" -setup {
+    set directory [makeDirectory wake_offset_case]
+    write_record [file join $directory wake.txt] [wake_record {0 0 45 45 45 45 45 45 0 0 45 45 45 45 45 45}]
+} -body {
+    lindex [run_post wake $directory] 0
+} -cleanup {
+    removeDirectory wake_offset_case
+} -result 1
+
+test post-wake-wrong "wrong codes after each release are counted, zeros are not" -setup {
+    set directory [makeDirectory wake_wrong_case]
+    write_record [file join $directory wake.txt] [wake_record {0 0 0 4 43 43 43 43 0 0 19 8 0 43 43 43}]
+} -body {
+    lassign [run_post wake $directory] status output
+    list $status [regexp -all -inline -line {^wrong_codes\w* = .*$} $output]
+} -cleanup {
+    removeDirectory wake_wrong_case
+} -result {0 {{wrong_codes_low = 1} {wrong_codes_high = 2} {wrong_codes = 3}}}
+
+# ------------------------------------------------------------------------------
+# Residue bench
+# ------------------------------------------------------------------------------
+
+# Residue record: one row every 50 ps, a 10 ns clock rising at k*10 + 1 ns.
+# Path A samples in the periods after odd edges and amplifies after even
+# ones, path B the reverse. Each sample is {source slope held d residue}:
+# the source at its early-phase fall (edge + 0.1 ns), its slope in V/s, the
+# held voltage, the decision and the residue at the end of amplification.
+proc residue_record {samples} {
+    set period 10e-9
+    set count [llength $samples]
+    set rows {}
+    for {set n 0} {$n <= ($count * $period + 4e-9) / 50e-12} {incr n} {
+        set t [expr {$n * 50e-12}]
+        set k [expr {int(floor(($t - 1e-9) / $period))}]
+        set nearest [expr {int(round(($t - 1e-9) / $period))}]
+        set clk [expr {$k >= 0 && $t - 1e-9 - $k * $period < 5e-9 ? 1.8 : 0.0}]
+
+        # Phases: high from edge j + 0.6 ns to edge j + 1 plus 0.3 ns (late)
+        # or 0.1 ns (early), with 0.1 ns ramps centred on those times
+        set phases {}
+        foreach parity {1 0} {
+            foreach tail {0.3e-9 0.1e-9} {
+                set value 0.0
+                foreach j [list [expr {$k - 1}] $k [expr {$k + 1}]] {
+                    if {($j % 2 + 2) % 2 != $parity} {
+                        continue
+                    }
+                    set rise [expr {1e-9 + $j * $period + 0.6e-9}]
+                    set fall [expr {1e-9 + ($j + 1) * $period + $tail}]
+                    set up [expr {min(1.0, max(0.0, ($t - $rise) / 0.1e-9 + 0.5))}]
+                    set down [expr {min(1.0, max(0.0, ($fall - $t) / 0.1e-9 + 0.5))}]
+                    set value [expr {max($value, 1.8 * $up * $down)}]
+                }
+                lappend phases $value
+            }
+        }
+        lassign $phases p1h p1eh p2h p2eh
+
+        set clamp [expr {min(max($nearest, 0), $count - 1)}]
+        lassign [lindex $samples $clamp] source slope
+        set vin [expr {$source + $slope * ($t - (1e-9 + $nearest * $period + 0.1e-9))}]
+        set even [expr {2 * int(round(($t - 1e-9) / (2 * $period)))}]
+        set odd [expr {2 * int(round(($t - 1e-9 - $period) / (2 * $period))) + 1}]
+        set helda [lindex $samples [expr {min(max($even, 0), $count - 1)}] 2]
+        set heldb [lindex $samples [expr {min(max($odd, 0), $count - 1)}] 2]
+        set decided [expr {int(floor(($t - 2e-9) / $period))}]
+        set d [lindex $samples [expr {min(max($decided, 0), $count - 1)}] 3]
+        set amplified [expr {int(floor(($t - 3e-9) / $period))}]
+        set residue [lindex $samples [expr {min(max($amplified, 0), $count - 1)}] 4]
+        set dh [expr {$d == 2 ? 1.8 : 0.0}]
+        set dl [expr {$d >= 1 ? 1.8 : 0.0}]
+        lappend rows [list $t $clk $vin $residue $helda $heldb $p1h $p2h $p1eh $p2eh $dh $dl]
+    }
+    return [dict create names {time clk vin res helda heldb p1h p2h p1eh p2eh dh dl} rows $rows]
+}
+
+# Samples with a lag per path and residue errors in volts. Path A takes the
+# even samples. The last one lies above +Vref/4 and was decided as d = 1.
+proc residue_samples {lagA lagB errorA errorB} {
+    set samples {}
+    set index 0
+    foreach {source slope d} {
+        0.59 0 2   -0.59 0 0   0.12 0 1   -0.12 0 1
+        0.1 1e8 1  -0.1 -1e8 1 0.3 -1e8 2 -0.3 1e8 0
+        0.05 5e7 1 0.16 0 1
+    } {
+        set path [expr {$index % 2 == 0 ? "A" : "B"}]
+        set held [expr {$source - [set lag$path] * $slope}]
+        set residue [expr {2 * $held - ($d - 1) * 0.6 + ($index == 6 || $index == 7 ? [set error$path] : 0.0)}]
+        lappend samples [list $source $slope $held $d $residue]
+        incr index
+    }
+    return $samples
+}
+
+test post-residue "residue errors, lags and decisions come from the held charge" -setup {
+    set directory [makeDirectory residue_case]
+    write_record [file join $directory residue.txt] [residue_record [residue_samples 50e-12 20e-12 0.003 -0.0012]]
+} -body {
+    lassign [run_post residue $directory] status output
+    list $status [regexp -all -inline -line {^(?:settling|lag|decision)\w* = .*$} $output]
+} -cleanup {
+    removeDirectory residue_case
+} -result {0 {{settling_a_pct = 0.25} {lag_a_ps = 50} {settling_b_pct = 0.1} {lag_b_ps = 20} {lag_mismatch_ps = 30} {decision_errors = 0}}}
+
+test post-residue-worse-path "the settling figure of each path is its own worst" -setup {
+    set directory [makeDirectory residue_swap_case]
+    write_record [file join $directory residue.txt] [residue_record [residue_samples 20e-12 50e-12 -0.0012 0.003]]
+} -body {
+    lassign [run_post residue $directory] status output
+    list $status [regexp -all -inline -line {^(settling_\w+|lag_mismatch_ps) = .*$} $output]
+} -cleanup {
+    removeDirectory residue_swap_case
+} -result {0 {{settling_a_pct = 0.1} settling_a_pct {settling_b_pct = 0.25} settling_b_pct {lag_mismatch_ps = 30} lag_mismatch_ps}}
+
+test post-residue-decision "a decision outside the redundancy is counted" -setup {
+    set directory [makeDirectory residue_decision_case]
+    set samples [residue_samples 0 0 0 0]
+    lset samples 0 3 0
+    lset samples 0 4 [expr {2 * 0.59 + 0.6}]
+    write_record [file join $directory residue.txt] [residue_record $samples]
+} -body {
+    lassign [run_post residue $directory] status output
+    list $status [regexp -inline -line {^decision_errors = .*$} $output]
+} -cleanup {
+    removeDirectory residue_decision_case
+} -result {0 {{decision_errors = 1}}}
+
+test post-residue-missing-phase "a record without the early phases fails" -setup {
+    set directory [makeDirectory residue_phase_case]
+    set table [residue_record [residue_samples 0 0 0 0]]
+    set rows [lmap row [dict get $table rows] {lreplace $row 8 8 0.0}]
+    dict set table rows $rows
+    write_record [file join $directory residue.txt] $table
+} -body {
+    lindex [run_post residue $directory] 0
+} -cleanup {
+    removeDirectory residue_phase_case
+} -result 1
+
+test lag-fit-known "lag and offset are told apart" -body {
+    lassign [adc::lag_fit {{0.1 0.1 0} {0.2 0.195 1e8} {-0.2 -0.195 -1e8} {0.3 0.3005 -1e7}}] lag offset
+    list [format %.1f [expr {$lag * 1e12}]] [format %.2f [expr {$offset * 1e3}]]
+} -result {50.0 0.00}
+
+test lag-fit-flat "equal slopes cannot give a lag" -body {
+    adc::lag_fit {{0.1 0.1 1e8} {0.2 0.2 1e8} {0.3 0.3 1e8}}
+} -returnCodes error -match glob -result {*cannot be told apart*}
+
+test residue-decision-given "a given decision replaces the ideal one" -body {
+    list [format %.3f [adc::residue_error_pct 0.16 -0.28 0.6 2]] \
+         [format %.3f [adc::residue_error_pct 0.16 0.32 0.6 1]] \
+         [format %.3f [adc::residue_error_pct 0.16 0.32 0.6]]
+} -result {0.000 0.000 50.000}

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The bias cell is a beta multiplier on res_high_po with a start-up circuit and power-down gating. It sinks 20 uA at tt from the IBIAS pin of each of the four stage opamps (IB1 to IB4). MN1 is diode-connected and MN2 is four units of MN1 (K = 4) with R1 in its source. The PMOS pair MP1 and MP2 closes the loop, and MO1 to MO4 copy the current of MN1 one to one.
+The bias cell is a beta multiplier on res_high_po with a start-up circuit and power-down gating. It sinks 20 uA at tt from the IBIAS pin of each of the four stage opamps (IB1 to IB4) and of the boost cell (IB5). MN1 is diode-connected and MN2 is four units of MN1 (K = 4) with R1 in its source. The PMOS pair MP1 and MP2 closes the loop, and MO1 to MO5 copy the current of MN1 one to one.
 
 The current follows 1/(mu Cox R^2), so it falls at ss cold (higher R, lower supply) and rises at ff hot. The opamps are sized for the ss value.
 
@@ -15,6 +15,7 @@ The ports are listed below in symbol order.
 | VDD, VSS | supply | 1.8 V and ground |
 | PD | input | Power-down, active high |
 | IB1 to IB4 | output | Current sinks to the IBIAS pins of stages 1 to 4 |
+| IB5 | output | Current sink to the IBIAS pin of the boost cell |
 
 ## 3 Devices
 
@@ -25,7 +26,7 @@ The sizes and their reasons are given below. Every FET keeps the kit's junction-
 | MN1, MN2a to MN2d | nfet_01v8 | 4/1 each | K = 4 from identical units. VN sits near 0.78 V, so IBk keeps headroom at ss. |
 | MP1, MP2 | pfet_01v8_lvt | 8/1 | The standard pfet_01v8 needs about 1.5 V of source-gate voltage at 20 uA with L = 2, which leaves MN2 no drain headroom at 1.62 V. |
 | R1 | res_high_po | 1/13.4 | Sets 20.0 uA at tt |
-| MO1 to MO4 | nfet_01v8 | 4/1 | Copies of MN1 |
+| MO1 to MO5 | nfet_01v8 | 4/1 | Copies of MN1 |
 | MS1 | nfet_01v8 | 1/0.5 | Start-up device, pulls VP low while ST is high |
 | MS2 | pfet_01v8 | 0.42/8 | Weak pull-up of ST, gated by PD, about 1.5 uA |
 | MS3 | nfet_01v8 | 1/1 | Pulls ST low once VN rises |
@@ -66,6 +67,8 @@ The output leakage in power-down is 1.3 pA per output at tt and 13 pA at ff.
 tests/faults/startup_wrong_net.patch ties the gate of MS1 to VN instead of ST. The bias then never starts from PD release, and after a supply ramp it reaches a wrong current (52 uA at tt) from leakage alone. start_us reads the record length, 12.5 us, at tt and ss, and 3.6 us at ff.
 
 ## 7 Design notes
+
+IB5 was added for the boost cell, whose error amplifier and ready delay run from it. The startup bench leaves IB5 open. The boost bench (doc/design/boost.md) reads about 12 uA from IB5 at ss into the boost cell's lvt diode, the same as IB1 at ss in the table above. IB1 to IB4 are unchanged. The startup bench at tt reads start_pd_us = 0.0196 with IB5 (0.018 before) and 19.99 uA, from `signoff sim signoff/wip_boost.toml startup --corner tt`.
 
 The first sizing used pfet_01v8 at 4/2 for the PMOS pair. The operating point put VP at 0.23 V with 20 uA, so MN2 was in triode. The pair was changed to pfet_01v8_lvt at 8/1.
 

@@ -2,7 +2,11 @@
 
 ## 1 Design
 
-The comparator is a StrongARM latch with four inputs. The X side holds the gates INP and REFN, the Y side INN and REFP, so OUTP goes high when INP - INN > REFP - REFN. Every pair is centred on 0.9 V, and in the square-law limit the current difference is 2 Vov ((INP - INN) - (REFP - REFN)), so the trip point does not move with the common mode or with the overdrive voltage. The comparator resets while CLK is low (A, B, X and Y pulled to VDD) and evaluates while CLK is high.
+The comparator is a StrongARM latch with four degenerated input devices. MI1 (gate INP) and MI3 (gate REFN) discharge node X, MI2 (gate REFP) and MI4 (gate INN) discharge node Y, so OUTP goes high when INP - INN > REFP - REFN. Each input device has its own source resistor (RS1 to RS4, res_high_po) and its own tail switch (MT1 to MT4) on CLK. The comparator resets while CLK is low (A, B, X and Y pulled to VDD) and evaluates while CLK is high.
+
+The degeneration makes the trip point independent of the signal common mode. Node X collects f(INP) + f(REFN) and node Y collects f(INN) + f(REFP), where f is the current of one degenerated device against its gate voltage. With f linear, X - Y follows (INP - INN) - (REFP - REFN) whatever the common mode of either pair. In the former design the four devices shared one source node and one tail. They then competed for the tail current, and the share of each pair depended on its own overdrive, so a threshold of 300 mV taken at the tap CM of 0.9 V was scaled by the ratio of the two overdrives whenever the signal CM moved (section 6).
+
+CNP and CNN (6 fF each, cap_mim_m3_1) connect INP and INN to CLK. At the strobe the input devices form their channels and their sources fall, which draws charge from the driving node. The rising CLK edge pushes about the same charge back through CNP and CNN. A stage output that drives three such comparators drops by 18 to 35 mV instead of about 75 mV at the strobe, and the trip point seen through that source moves by less than 5 mV at every corner.
 
 A and B are buffered by two equal inverters (IA, IB) before an SR latch of NOR gates, so OUTP and OUTN hold the decision through the reset phase until the next strobe. The inverters give A and B the same load whatever the latch state (section 6).
 
@@ -30,8 +34,10 @@ The comparator sizes and their reasons are given below. Every FET keeps the kit'
 
 | Device | Type | W/L (um) | Reason |
 |---|---|---|---|
-| M0 | nfet_01v8 | 6/0.15 | Tail switch, sets the integration current |
-| M1 to M4 | nfet_01v8_lvt | 6/0.35 | Input and threshold pairs, 2.1 um2 each. At 5.5 mV um one device has 3.8 mV of Vth spread, and four devices give 7.6 mV referred to the input. |
+| MI1 to MI4 | nfet_01v8_lvt | 8/0.2 | Input and threshold devices, 1.6 um2 each. The low Vt keeps the lowest gate (0.675 V on a flash comparator at 0.825 V CM) in strong inversion at ss. |
+| RS1 to RS4 | res_high_po | 1/4 | About 2 kohm of source degeneration per device. A longer resistor gives a straighter f but a slower decision (0.51 ns at 1/6 with 1.5 um switches). |
+| MT1 to MT4 | nfet_01v8 | 2/0.15 | Tail switches, wide enough that their Ron and its mismatch stay small against RS |
+| CNP, CNN | cap_mim_m3_1 | 1.6 x 1.6 | 6.1 fF, the strobe charge of one input device |
 | M5, M6 | nfet_01v8 | 3/0.15 | Cross-coupled NMOS, wide enough to keep their share of the offset small |
 | M7, M8 | pfet_01v8 | 2/0.15 | Cross-coupled PMOS |
 | M9 to M12 | pfet_01v8 | 1/0.15 | Reset of A, B, X and Y within the low half of CLK |
@@ -53,25 +59,78 @@ The ladder sizes are given below.
 
 ## 4 Results
 
-The comparator figures come from `signoff sim signoff/snepa.toml trip --corner CORNER`, which runs benches/trip.sp. The bench feeds the ladder from VREFP and VREFN through 50 ohm and wires eleven comparators to it as in the converter: four at (T5, T3), four at (T3, T5) and the flash at (T6, T2), (T4, T4) and (T2, T6). Five of them see a differential ramp of 40 mV in 1.6 us around their ideal threshold through 50 ohm per side, which is 0.42 mV per strobe, and the trip point is the source differential at the first strobe that sets OUTP. CLK comes from a 50 ohm source with 100 ps edges. One stage comparator sees the taps themselves plus or minus 10 mV, with the sign flipped between strobes, and gives the decision time from CLK to OUTP at half VDD, the slower of the two output directions. kick_mv is the peak-to-peak of T5 - T3 over one period.
+### 4.1 Testbench
 
-| Corner | trip_error_mv | +Vref/4 (mV) | -Vref/4 (mV) | +Vref/2 (mV) | 0 (mV) | -Vref/2 (mV) | decision_ns | kick_mv |
-|---|---|---|---|---|---|---|---|---|
-| tt | 2.60 | 152.60 | -152.41 | 298.43 | 0.10 | -297.82 | 0.364 | 3.1 |
+The figures come from `signoff sim signoff/snepa.toml trip --corner CORNER`, which runs benches/trip.sp. CLK comes from a 50 ohm source with 100 ps edges. Every signal ramp rises by 1.4 mV per strobe over 140 mV about its ideal threshold, and the trip point is the ramp value at the first strobe that sets OUTP. The bench holds three sets of comparators, each on its own ladder fed from VREFP and VREFN through 50 ohm.
 
-The table holds the present ladder of 5 kohm segments at tt. The stage thresholds now sit 2.6 mV outside 150 mV, and the flash thresholds lie within 2.2 mV of 300 mV. With the first ladder of 1 kohm segments the errors were 6.76 mV (tt), 7.19 mV (ss) and 7.59 mV (ff), mostly on the flash thresholds, where about 3.7 mV was the drop of the 75 uA string current across the two 50 ohm reference sources and about 2 mV the comparator's own departure from square law with 150 mV on each threshold gate. ss and ff have not been rerun with the present ladder.
+- Centred set: eleven comparators wired as in the converter, four at (T5, T3), four at (T3, T5) and the flash at (T6, T2), (T4, T4) and (T2, T6). Five of them see ramps at 0.9 V CM through 50 ohm per side (trip_error_mv). One stage comparator sees the taps themselves plus or minus 10 mV, with the sign flipped between strobes, and gives the decision time from CLK to OUTP at half VDD, the slower of the two output directions. kick_mv is the peak-to-peak of T5 - T3 over one period.
+- Common-mode set: the five thresholds (+-150 mV, +-300 mV and 0) with the signal CM at 0.825 V and at 0.975 V, through 50 ohm per side. trip_slope_mv_per_100mv is the largest change of trip point per 100 mV of CM.
+- Source set: the three flash comparators on one source pair and a stage pair on another, each side driven through 600 ohm with 50 fF to ground, with the ramps about +300 mV and +150 mV. While the top flash comparator resolves, the other two decide with 230 to 370 mV of overdrive and kick the same node, as on R4. source_cm_dip_mv is the drop of the flash source CM within 1 ns of a strobe.
 
-The offset was measured on a single comparator with the kit's mismatch switched on (MC_MM_SWITCH = 1), seeds 1 to 30, the thresholds tied together at 0.9 V and a differential ramp of 1 mV per strobe, run in a scratch copy of the trip deck at tt. The spread is 9.0 mV (1 sigma) with a mean of 2.7 mV, against the limit of 15 mV. The hand estimate for the four input devices alone is 7.6 mV.
+The 600 ohm and 50 fF stand for the stage-4 output (mdac_small) at the strobe. 600 ohm is about 1/gm of its output devices (163 uA per side). With three comparators of the former design this source gives a CM dip of 72 mV (scratch run at tt), against the 75 mV that the converter showed on R4, and 100 fF gave 93 mV. The stage comparators sit on an output that also drives the next stage's sampling capacitors, so the same source is on the safe side for them.
 
-The first ladder (1 kohm segments, 25 ohm switches) was checked at the operating point with ideal 1.2 V and 0.6 V references. At tt the taps were 0.7499, 0.8250, 0.9000, 0.9750 and 1.0500 V with 75.3 uA through the string, and with PD high each reference drew below 1 pA. The present ladder scales every resistance by five and has not had this operating-point check.
+trip_cm_error_mv is the largest trip-point error of all three sets. trip_stage_worst_mv and trip_flash_worst_mv give the largest error of each kind, which in a mismatch sample includes the offset.
+
+### 4.2 Figures
+
+The figures at the three corners are given below, from `signoff sim signoff/wip_comparator.toml trip --corner CORNER` with the present cells (the trip bench and cells of signoff/snepa.toml).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trip_error_mv (centred set) | 1.73 | 3.15 | 3.12 |
+| trip_cm_error_mv | 18.5 | 25.6 | 12.3 |
+| trip_slope_mv_per_100mv | 19.6 | 27.1 | 15.9 |
+| trip_source_error_mv | 1.07 | 2.45 | 4.52 |
+| source_cm_dip_mv | 26.6 | 18.4 | 35.4 |
+| decision_ns | 0.467 | 0.627 | 0.355 |
+| kick_mv | 4.43 | 3.57 | 5.56 |
+| comparator_ua | 7.08 | 6.26 | 8.12 |
+| CPU time (min) | 2.55 | 2.56 | 2.54 |
+
+The trip points of each threshold against CM are given below in mV of error, at the low and high CM, at tt.
+
+| Threshold | 0.825 V | 0.9 V | 0.975 V |
+|---|---|---|---|
+| +150 mV (sh) | 10.1 | 0.3 | 0.3 |
+| -150 mV (sl) | -9.5 | 0.3 | 1.7 |
+| +300 mV (f2) | 18.5 | -1.1 | -10.9 |
+| 0 (f1) | 0.3 | 0.3 | 0.3 |
+| -300 mV (f0) | -16.5 | 1.7 | 11.5 |
+
+The error is largest for the outer flash thresholds at low CM, where the lower gate of a flash comparator comes down to 0.675 V and its device loses overdrive. At ss (-40 C) the same case reaches 25.6 mV. The stage outputs hold their CM within about 15 mV, which moves a flash threshold by about 4 mV at ss.
+
+At ss the decision takes 0.627 ns, within the 2 ns of the DAC window. The comparator draws about 7 uA at 60 MHz (tt), against 5 uA for the former design.
+
+### 4.3 Mismatch
+
+The trip bench was run at tt with the kit's mismatch switched on, seeds 1 to 8, each as one sample the way `signoff sim signoff/wip_comparator.toml trip --corner tt --samples N` draws it (the tt_mm model section, which sets MC_MM_SWITCH = 1, and `.option seed` = sample number). Every comparator instance draws its own mismatch, so each sample gives 7 stage and 10 flash trip points. The offset of a comparator is its trip-point error less the error of the same instance without mismatch. The results are given below.
+
+| Kind | Draws | Mean (mV) | Sigma (mV) | Largest offset (mV) | Largest error of a sample (mV) |
+|---|---|---|---|---|---|
+| Stage (+-150 mV) | 56 | -0.3 | 14.4 | 32.2 | 41.7 |
+| Flash (+-300 mV, 0) | 80 | 2.4 | 14.2 | 32.2 | 43.7 |
+
+A sample takes 2.0 to 2.8 CPU-min. The sigma lies just under the 15 mV of the comparator budget. The flash figures include the gain mismatch of the degenerated devices, which scales with the 300 mV threshold. A scratch run of 20 instances at a zero threshold gave 11.2 mV with RS at 1/6 um, and 15.2 mV with 6/0.15 um inputs.
+
+The former design measured 9.0 mV (1 sigma) on one comparator with seeds 1 to 30 in a scratch run.
+
+### 4.4 Converter
+
+The whole converter was run once with this comparator at tt, `signoff sim signoff/wip_comparator.toml ramp --corner tt` (28.8 CPU-min), with the stage cores, clock generator and boost cell as they stood in the tree at the time. It gave an INL of 0.476 LSB and no missing code on either path, against 1.33 LSB with the former comparator. The deck also prints r4_cm_dip_mv, the largest drop of (R4P + R4N)/2 from its value where STROBE rises through 10 % of VDD to its lowest point within the next 1 ns. It read 130 mV. That window also holds the phase change of stage 4, whose early phase falls about 40 ps after STROBE and whose other phase rises within the next nanosecond, so the figure is not the comparator kickback alone. The source set of the trip bench gives 26.6 mV for the kickback alone.
 
 ## 5 Timing
 
-The comparator decides 0.30 to 0.53 ns after CLK at 10 mV overdrive, and the SR latch then holds OUTP and OUTN until the next strobe. The DEC must capture the decisions away from the strobe edge. The comparator draws about 5 uA at 60 MHz.
+The comparator decides 0.36 to 0.63 ns after CLK at 10 mV overdrive (ff to ss), and the SR latch then holds OUTP and OUTN until the next strobe. The DEC must capture the decisions away from the strobe edge.
 
 ## 6 Design notes
 
-The attempts and the failures met are listed below.
+### 6.1 Cause of the common-mode error
+
+The former comparator (four 6/0.35 um inputs on one source node, one 6 um tail) was measured in a scratch deck at tt with the signoff corner header. With 50 ohm sources the +300 mV threshold moved by +118 mV at 0.825 V CM and by more than -80 mV at 0.975 V, and the +150 mV threshold by +50 and -40 mV. Through the 600 ohm and 50 fF source the top flash comparator had not tripped 150 mV above its threshold at 0.9 V CM, and a stage comparator tripped 51 mV late. Both follow from the shared source: the signal CM changes the signal pair's share of the tail current and so its gain against the threshold pair. The kickback makes it worse, because it lowers the signal CM during the evaluation while the taps, decoupled by 0.8 to 4 pF, stay put.
+
+### 6.2 Attempts
+
+The attempts and the failures met are listed below. The scratch runs used single comparators with 50 ohm sources at 0.825, 0.9 and 0.975 V CM, ideal taps through 50 ohm and 0.8 pF, and the corner header and start-up file of `signoff sim`. The errors given are those of the +300 mV threshold at 0.825 and 0.975 V CM unless stated.
 
 | Attempt | Seen | Cause and fix |
 |---|---|---|
@@ -81,8 +140,24 @@ The attempts and the failures met are listed below.
 | Input devices 4/0.3 um, latch NMOS 2/0.15 um | Offset 11.9 mV (1 sigma, 33 seeds) | Too little margin on 15 mV. The input devices went to 6/0.35 um and the latch NMOS to 3 um, which gave 9.0 mV for 0.36 instead of 0.25 ns of decision time at tt. |
 | Segments of 1 kohm, 75 uA through the string | Stage-1 residue 7.5 mV off at full scale in the residue bench (0.94 % with the memory error of the stage core, 0.59 % without it) | The string current dropped 3.7 mV across each 50 ohm reference source, so the DAC worked with 0.5925 V. Every resistance of the string and both switches went up five times, so it draws 15 uA and the residue bench gives 0.092 % and 0.117 % at tt. |
 | Overdrive for the decision time from fixed sources at 140 and 160 mV | The output never toggled | The stage taps span 147 mV in the bench, so the overdrive was 7 and 13 mV and the smaller side lost to the kickback. The bench now derives its overdrive from the taps themselves. |
+| Trip bench with every signal pair at 0.9 V CM | Trip points within 2.6 mV while the converter lost codes 0 and 63 | The bench could not see a CM error. It now sweeps the CM and drives one flash and one stage pair from a stage-like source (section 4.1). |
+| Signal pair and threshold pair on separate tails (3 um each) | +80 (end of ramp) and -48 mV, stage +26 and -18 mV | Each pair no longer steals current from the other, but its current and gain still follow its own CM through the triode tail |
+| Pairs regrouped as (INP, REFP) and (INN, REFN), ideal switched 100 uA tails (experiment only) | Within 3.2 mV at both CMs and both thresholds | Each group sees only the CM difference, and equal group currents cancel it. Real tails do not keep the two groups' currents equal. |
+| Regrouped pairs on current-source tails with gates on REFP and REFN (1/0.5 um, then 4/0.5 and 8/1 um) | +39 and -21 mV, then +47 and -30 mV, decision 0.67 ns | The lower group sits near 0.75 V and its tail leaves the saturation region, so the group currents differ |
+| Every input device on its own tail switch, 12/0.15 um inputs, 3 um tails, weak link between a group's sources | +21 and +2 mV at tt, more than +60 mV at ss | Per-device degeneration straightened f. At ss the lower gates lose overdrive. |
+| Same with 6/0.15 um inputs and 0.6/0.15 um tails | +36 mV at ss, offset 23 mV (1 sigma, 20 instances) | The weak tails act as current sources, and their Vth mismatch goes straight into the current of each side |
+| Same with 3.6/0.9 um tails | Offset 10.3 mV, but +94 mV at ss | The long tails are deep in triode, so the degeneration no longer holds at ss |
+| One weak tail per regrouped pair (0.84 and 0.42 um) | More than +60 mV at ss | The shared group source brings back the competition between the two devices of a group |
+| Input bodies tied to their sources (would need an isolated p-well) | +43 mV instead of +61 mV at ss | Removes the body effect on the lower devices. Not kept, the resistor degeneration gained more. |
+| res_high_po degeneration 1/6 um, 6/0.15 um inputs, 1 um switches | +32 and -13 mV at ss, +8 mV at tt, offset 15.2 mV | The resistor degenerates linearly at every corner and matches better than a short tail. Too much offset. |
+| Same with 8/0.2 um inputs, 1.5 um switches | Offset 11.2 mV, decision 0.509 ns at tt | Larger inputs brought the offset under 15 mV, but the decision was too slow |
+| Same with RS 1/4 um and 2 um switches (kept) | Decision 0.447 ns, +16 and -5 mV at tt (scratch) | Less degeneration, faster decision |
+| Kickback with 0, 2.5 and 5 fF from each input to CLK (6/0.15 um inputs, 600 ohm and 50 fF source) | CM dip of 72 mV. With 2.5 fF, 36 mV after a 58 mV rise while CLK rises, with 5 fF a 106 mV rise | The charge drawn at the strobe and the charge pushed by CLK nearly cancel, but the CLK edge leads the channel formation by about 50 ps. The trip error through the source went from +27 mV (none) to +12 (3 fF) and +8 mV (4.5 fF). With the 8/0.2 um inputs the caps are 6 fF. |
 
 ## 7 Open items
 
-- The trip bench has no mismatch. The offset figure comes from a scratch run and should become a sampled run of a bench.
-- Kickback into the stage input (the residue of the previous stage) has not been measured with the real mdac output impedance.
+- The outer flash thresholds at 0.825 V CM are 25.6 mV off at ss, within 30 mV but with little margin. The lower gate of those comparators sits at 0.675 V, where the nfet_01v8_lvt loses its overdrive at -40 C.
+- The source set stands for the stage-4 output with 600 ohm and 50 fF. It reproduces the R4 dip of the former design but is not the opamp itself. The charge that CNP and CNN return depends on the STROBE edge, which comes from the clockgen taper in the converter and from a 100 ps edge in the bench. The converter ramp meets the INL row at tt, but its r4_cm_dip_mv of 130 mV mixes the kickback with the stage-4 phase change, so the kickback in the converter has not been separated.
+- The decision time at tt (0.467 ns) leaves 7 % of margin on 0.5 ns. A shorter RS buys speed at the cost of common-mode error (section 6.2).
+- The offset sigma (14.4 mV stage, 14.2 mV flash, eight samples at tt) leaves little margin on 15 mV. RS at 2/8 um keeps the resistance and halves its mismatch. It has not been tried. The offset is known at tt only.
+- The CLK input now loads STROBE with about 30 fF per comparator (8 um of tail switches, 4 um of reset PMOS, 12 fF of CNP and CNN) against about 15 fF before, so eleven comparators and the wire come to about 0.37 pF. The clockgen STROBE driver was sized for 0.3 pF and has not been rerun with this load.

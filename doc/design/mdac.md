@@ -30,9 +30,12 @@ The ports are listed below in symbol order, which is also the .subckt order.
 | OUTP, OUTN | output | Residue 2 Vin - (d - 1) Vref |
 | VREFP, VREFN, VCM | input | DAC levels and CM reference |
 | IBIAS | input | The bias cell sinks 20 uA (tt) from this pin. Zero current turns the opamp off. |
-| SA, SAB, SB, SBB | input | Late phases with complements. SA: path A samples, path B amplifies. |
-| SAE, SAEB, SBE, SBEB | input | Early phases for the top-plate switches |
-| UPA ... DNBB | input | DAC switch enables of path A and B with complements, already gated with the amplifying phase |
+| SA, SAB, SB, SBB | input | Late phases with complements. SA: path A samples, path B amplifies. SA and SB swing from 0 to VB, SAB and SBB from 0 to VDD. |
+| SAE, SAEB, SBE, SBEB | input | Early phases for the top-plate switches, SAE and SBE boosted, SAEB and SBEB rail-level |
+| UPA ... DNBB | input | DAC switch enables of path A and B with complements, already gated with the amplifying phase. The true enables swing to VB, the complements to VDD. |
+| SABH, SBBH | input | Boosted complements of SA and SB for the NMOS gates of the summing-node equalizer |
+
+Every NMOS gate of a transmission gate is driven to VB (2.1 to 2.3 V) by the boost cell or by the boosted drivers of stage_logic, and every PMOS gate stays on the rails (section 10).
 
 ## 3 Device sizes
 
@@ -69,11 +72,13 @@ The capacitors and switches of one side of one path are listed below. Both sides
 |---|---|---|
 | Cs, Cf | two cap_mim_m3_1 units of 5 x 5 um each (one unit in mdac_small) | 100 fF (50 fF), the plan's values |
 | CMFB cap | one 5 x 5 um unit | Keeps the output load low. The cmfb node has about 80 fF of gate capacitance. |
-| Input TGs (IS, IF) | nfet_01v8_lvt 4, pfet_01v8 10, L = 0.15 | Sampling bandwidth and Ron C spread |
-| Top plate to VCM (TV), top plate to summing node (TS), Cf to output (FB) | 4 and 8 | Low Ron at 0.9 V, small summing-node capacitance |
-| DAC (DU, DM, DD) | 3 and 6 | Ron times Cs far below the settling time constant |
-| CMFB switches (CO, CR, CA, CC) | 1 and 2 | Small charge injection into cmfb |
-| Summing-node equalizer (MEQ1 to MEQ8) | 2 and 2 (1 and 1 in mdac_small) | Settles the summing-node difference within 0.1 ns of the non-overlap. The PMOS halves balance the NMOS junction leakage, which otherwise moves the summing nodes by 18 mV against the stability bench's 10 Gohm paths. |
+| Input TGs (IS, IF) | nfet_01v8_lvt 6, pfet_01v8 12, L = 0.15 (3 and 6 in mdac_small) | Ron 130 to 530 ohm over 0.6 to 1.2 V at ss with the gate at 2.1 V, a spread of 40 ps against 100 fF (section 10) |
+| Top plate to VCM (TV), top plate to summing node (TS) | 4 and 8 (2 and 4 in mdac_small) | Low Ron at 0.9 V, small summing-node capacitance |
+| Cf to output (FB) | 4 and 8 (3 and 6 in mdac_small) | Passes the output up to 1.25 V, 1.01 kohm there at ss |
+| DAC to VREFP or VREFN (DU, DD) | 4 and 8 (3 and 6 in mdac_small) | Either side passes 1.2 V in one of the two switches, 0.87 kohm there at ss |
+| DAC mid (DM) | 3 and 6 (1.5 and 3 in mdac_small) | Passes VCM only |
+| CMFB switches (CO, CR, CA, CC) | 3 and 6 | CA passes the output and CR, CC pass cmref and cmfb near 1.1 V, so 1 and 2 would give 4.9 kohm at ss. 3 and 6 give 1.45 kohm at 1.25 V. |
+| Summing-node equalizer (MEQ1 to MEQ8) | 2 and 2 | Settles the summing-node difference within 0.1 ns of the non-overlap. The PMOS halves balance the NMOS junction leakage, which otherwise moves the summing nodes by 18 mV against the stability bench's 10 Gohm paths. |
 
 Wire loads are estimated as 10 fF on each output and 3 fF on each summing node (Cw_outp, Cw_outn, Cw_sump, Cw_sumn).
 
@@ -115,17 +120,13 @@ The residue bench figure was measured before the servoed replica and is almost e
 
 ## 6 Stability bench
 
-benches/stability.sp holds eight copies of the DUT, each with its own supply, references through 50 ohm, a 20 uA bias sink and a stage-2 load. The load is a second mdac (mdac_small for the small cell) sampling the DUT output on path A, with two comparators on the same nodes at the stage thresholds and their clock held low. The phase pins are held at DC.
+benches/stability.sp holds ten copies of the DUT, each with its own supply, references through 50 ohm, its own bias cell feeding IBIAS, and a stage-2 load. The load is a second mdac (mdac_small for the small cell) sampling the DUT output on path A, with two comparators on the same nodes at the stage thresholds and their clock held low. The phase pins are held at DC. The NMOS gate pins sit at 2.1 V, the lower end of the boosted rail, and the PMOS gate pins on the rails.
 
-Each loop is measured with two copies. In the first, an AC current is injected at the Cs bottom plates (for the CM loop, at the cmfb node), and A = v(out) / v(summing node) is read from the closed loop. In the second, the outputs are driven by a bench source through 1 F, so the operating point is not changed, and beta = v(summing node) / v(out) is read through the real switched network. The phase margin is 180 + phase(-A beta) at abs(A) = 2. For the CM loop it is taken at abs(L) = 1.
+Each differential loop is measured with two copies. In the first, an AC current is injected at the Cs bottom plates (for the CM loop, at the cmfb node), and A = v(out) / v(summing node) is read from the closed loop. In the second, the outputs are driven by a bench source through 1 F, so the operating point is not changed, and beta = v(summing node) / v(out) is read through the real switched network. The phase margin is 180 + phase(-A beta) at abs(A) = 2. For the CM loop it is taken at abs(L) = 1. The bench also prints abs(beta) where abs(A) = 2 against its own value at 1 MHz (beta_ratio_a, beta_ratio_b, beta_ratio_small). A network whose switches have opened shows there as a ratio far below one, so its figure cannot pass as a margin.
 
-Every switched node gets a bench-only DC path of 10 Gohm. Resistors are placed across each Cs and Cf. A plain resistor from cmfb to a fixed voltage would open the CM loop at DC, so each CMFB cap instead gets a source at its refreshed voltage in series with 100 Mohm. 10 Gohm was too high there, because about 3 pA of junction leakage on cmfb at 85 C moved the output CM by 34 mV. The refreshed voltage is VCM minus cmref, which moves with the corner, so the bench picks it by the supply (1.62 V for ss, 1.98 V for ff). The values below are the mean voltage of the P and N caps at the end of refresh in the transient of section 9.
+The cmref servo compares repd with VCM, so an AC source on the copy's own VCM is a series injection at the OTA input, and its loop gain is T = v(repd) / (v(vcm) - v(repd)). Two copies give the servo margin of mdac and of mdac_small. A first attempt with the two-copy method at cmref read 45 degrees at 92 MHz, which the servo's own step response (monotonic, about 15 ns) contradicted. CRC joins cmref and repd, so the loop has no unilateral point there and that method does not hold.
 
-| Corner | mdac | mdac_small |
-|---|---|---|
-| tt | -0.246 V | -0.226 V |
-| ss | 0.122 V | 0.157 V |
-| ff | -0.584 V | -0.579 V |
+Every switched node gets a bench-only DC path. Resistors of 10 Gohm are placed across each Cs and Cf. A plain resistor from cmfb to a fixed voltage would open the CM loop at DC, so each CMFB cap instead gets its refreshed voltage, VCM minus the cell's own cmref, from a controlled source in series with 100 Mohm. 10 Gohm was too high there, because about 3 pA of junction leakage on cmfb at 85 C moved the output CM by 34 mV. The first bench took the refreshed voltage from a table chosen by the supply, and fed IBIAS from an ideal 20 uA, while the bias cell gives 12.3 uA at ss and 30.6 uA at ff.
 
 The bench stops without a phase margin when the summing nodes or the output CM are more than 20 mV from 0.90 V, or the differential output exceeds 20 mV.
 
@@ -237,11 +238,26 @@ The attempts below were scratch runs under /tmp with ngspice -b, except where a 
 | Same, 100 Mohm CMFB paths, mean of P and N caps | 18.3 mV (mdac_small) | 14.4 mV | 12.0 mV | `signoff sim signoff/snepa.toml stability --corner tt` (and ss, ff) |
 | Same, own values for mdac_small (kept) | 0.53 mV | 14.4 mV | 12.0 mV | same |
 
-## 10 Open items
+## 10 Switch drive
 
-- The differential loop has a negative phase margin at ss (-25 deg for mdac, -44 deg for mdac_small), and the full-scale residue at ss misses the 4 mV budget by settling (13 mV for mdac, 61 mV for mdac_small). The tail M3 sits at 0.12 V at ss and is in triode. This is the next item for the opamp.
-- DC gain is below the 64 dB budget at tt (63.6 dB) and at ss (58.8 dB).
-- The CMFB refresh switches (CO) pass VCM only weakly at ss. The P and N CMFB caps end their refresh 0.13 V apart, and only their mean is defined. TV and DM pass the same voltage and share the concern.
-- The Ron C spread of the input switches at ss has not been checked. pfet_01v8 has a threshold near 1 V, so the 0.9 V input range at 1.62 V is a concern.
-- The residue bench steps at up to 0.5 ns. Its figures differ from runs at 50 ps by up to 1 mV.
-- The residue bench misses its limit by the reference drop of 7.5 mV, which is set by the ladder current through the 50 ohm reference sources and not by mdac.
+At ss (1.62 V, -40 C) a transmission gate of nfet_01v8_lvt and pfet_01v8 with its NMOS gate at VDD does not conduct between about 0.8 and 1.15 V, so every switch that passes a mid-rail level was open for its whole phase, the loop gain where abs(A) = 2 fell to 0.1 and the stage did not settle. The NMOS gates are now driven to VB. The on-resistance of each size used here was taken from an operating point with 1 mV across the gate, NMOS gate at 2.1 V, PMOS gate at 0 V, PMOS body at VDD (scratch sweep with the sign-off corner headers). The table gives ohms at each passed level.
+
+| Size n / p (um) | Corner | 0.60 V | 0.90 V | 1.05 V | 1.20 V | 1.25 V |
+|---|---|---|---|---|---|---|
+| 6 / 12 | ss | 130 | 197 | 296 | 533 | 637 |
+| 4 / 8 | ss | 200 | 306 | 471 | 866 | 1012 |
+| 3 / 6 | ss | 272 | 423 | 660 | 1261 | 1450 |
+| 2 / 2 | ss | 417 | 657 | 1054 | 2617 | 3666 |
+| 1 / 2 | ss | 898 | 1473 | 2420 | 4555 | 4874 |
+| 6 / 12 | tt | 149 | 210 | 255 | 325 | 361 |
+| 6 / 12 | ff | 160 | 198 | 217 | 251 | 267 |
+| 4 / 8, gate at VDD | ss | 483 | 41963 | 13855 | 2001 | 1443 |
+
+The input switch sees 0.6 to 1.2 V per side. With 6 / 12 um its Ron C against 100 fF runs from 13 ps to 53 ps at ss, 15 to 33 ps at tt and 16 to 25 ps at ff, so the spread is at most 40 ps. The tracking distortion near 29 MHz, about omega dtau / 4, is then below -55 dBc. The first cell's comment claimed a spread under 30 ps, while its 4 / 10 um switch with the gate at VDD spread from 314 ohm to 1.23 kohm at tt, 92 ps. The equalizer is two 2 / 2 um gates in series, about 1.3 kohm at 0.9 V at ss. The boost bench measures the worst on-resistance of each switch kind at each corner with the simulated VB (doc/design/boost.md).
+
+With the NMOS gates at 2.1 V the same opamp gives 74.0 degrees on paths A and B and 71.2 degrees for mdac_small at ss in the stability bench (`signoff sim signoff/snepa.toml stability --corner ss`), against -25.1 and -43.6 degrees with rail drive. The earlier reading at ss was no margin at any crossover, because the loop gain where abs(A) = 2 was 0.1. The open item that blamed the tail device was wrong: the tail is saturated at ss (0.15 V against a saturation voltage of 0.10 V).
+
+## 11 Open items
+
+- The loaded DC gain is 62.9 dB at tt and 56.8 dB at ff with the bias cell's current (30.6 uA at ff), below the 64 dB budget, so A beta is about 240 at ff. The static part of the residue error at ff is about 2.5 mV.
+- The residue bench steps at up to 50 ps. Its figures differ from runs at smaller steps by a fraction of a millivolt, which has not been measured again.
