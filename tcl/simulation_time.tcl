@@ -34,6 +34,47 @@ proc seconds {value} {
     return [expr {$number * [dict get $scale [string tolower $unit]]}]
 }
 
+# A number with an SPICE scale suffix, as Tcl reads it
+proc number {text} {
+    set scale {f e-15 p e-12 n e-9 u e-6 m e-3 k e3 meg e6 g e9}
+    if {[regexp -nocase {^([0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> value unit]} {
+        if {$unit eq ""} {
+            return $value
+        }
+        return "${value}[dict get $scale [string tolower $unit]]"
+    }
+    return $text
+}
+
+# Stop time given as {expression} of the deck's own .param values
+proc evaluate {expression deck} {
+    set values [dict create]
+    foreach {- name value} [regexp -all -inline -line {(\w+)\s*=\s*(\{[^\}]*\}|\S+)} [join [regexp -all -inline -line {^\s*\.param\s+.*$} $deck] "\n"]] {
+        dict set values $name [string trim $value "{}"]
+    }
+    for {set depth 0} {$depth < 10} {incr depth} {
+        set tokens [regexp -all -inline {[A-Za-z_]\w*|[0-9.]+(?:[eE][-+]?[0-9]+)?(?:meg|[fpnumkgFPNUMKG])?|\S} $expression]
+        set text ""
+        set changed 0
+        foreach token $tokens {
+            if {[dict exists $values $token]} {
+                append text "([dict get $values $token])"
+                set changed 1
+            } else {
+                append text [number $token]
+            }
+        }
+        set expression $text
+        if {!$changed} {
+            break
+        }
+    }
+    if {[catch {expr $expression} result]} {
+        error "cannot evaluate the stop time $expression"
+    }
+    return $result
+}
+
 # Simulated time: the stop time of the transient analysis, times the number
 # of runs that the control block makes. A deck with no transient (AC and
 # operating point only) gives an empty time.
@@ -41,8 +82,12 @@ proc simulated {deck} {
     set total 0.0
     set stops {}
     foreach line [split $deck "\n"] {
-        if {[regexp -nocase {^\s*\.?tran\s+(\S+)\s+(\S+)} $line -> step stop]} {
+        if {[regexp -nocase {^\s*\.?tran\s+(\S+)\s+(\{[^\}]*\}|\S+)} $line -> step stop]} {
             if {[string match {$*} $stop]} {
+                continue
+            }
+            if {[string match "\{*" $stop]} {
+                lappend stops [evaluate [string trim $stop "{}"] $deck]
                 continue
             }
             lappend stops [seconds $stop]

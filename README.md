@@ -1,41 +1,61 @@
 # Snepa
 
-Snepa is a 6-bit, 60 MS/s double-sampled pipeline ADC hard macro on SKY130. It digitizes the equalizer output of an optical-link receiver for link adaptation and eye monitoring, powers down between adaptation bursts, and converts again within a microsecond of waking. Four double-sampled 1.5-bit stages and a 2-bit flash feed an overlap-add error correction that gives the 6-bit code. Each opamp serves two capacitor sets, one sampling while the other amplifies, so it settles once per 16.7 ns at 60 MS/s.
+Snepa is a 6-bit, 60 MS/s double-sampled pipeline ADC hard macro on SKY130. It digitizes the equalizer output of an optical-link receiver for link adaptation and eye monitoring, powers down between adaptation bursts, and converts again within a microsecond of waking. Four double-sampled 1.5-bit stages and a 2-bit flash feed an overlap-add error correction that gives the 6-bit code. Each opamp serves two capacitor sets, one sampling while the other amplifies, so it settles once per 16.7 ns at 60 MS/s. The NMOS gates of every transmission gate of the signal path, the DAC and the CMFB are driven from a regulated rail VB of 2.2 V, so the switches conduct at mid-rail down to 1.62 V and -40 C.
 
 ```
 VINP/VINN -> [stage 1] -> [stage 2] -> [stage 3] -> [stage 4] -> [flash 2b]
                |  d1        |  d2        |  d3        |  d4        |  f
                +------------+------------+------------+------------+--> [DEC] -> D[5:0]
-CLK 60 MHz -> [clockgen] -> P1, P2, P1E, P2E and complements, strobes, DEC clock
-PD -> [bias] -> opamp bias;  PD also gates [clockgen] and opens [ladder]
-VREFP/VREFN/VCM -> DAC switches, threshold ladder, common-mode switches
+CLK 60 MHz -> [clockgen] -> [boost] -> boosted P1, P2, P1E, P2E, retimed complements
+PD -> [bias] -> opamp and boost bias;  PD also gates [clockgen], stops [boost], opens [ladder]
+VREFP/VREFN/VCM -> DAC switches, threshold ladder, CM switches;  VREFP -> VB regulation
 ```
 
 ## 1 Results
 
-The table below gives every row of the specification with its figure at each corner. All transistor figures come from the schematic netlists (no layout is drawn yet), from one whole `signoff run signoff/snepa.toml` of this tree, run by `.ci/run` in a clean clone. The project's own rows (comparator trip points, clock non-overlap and skew, stability operating point, codes in power-down, reference current in power-down) are met at every corner in the same run. A row that misses at a corner stands in `signoff/pending` with its reason.
+The table below gives every row of the specification with its figure at each corner. It is written by `tclsh tcl/results_table.tcl signoff/snepa.limits.toml build/signoff/snepa/spec/values.csv` from one whole `signoff run signoff/snepa.toml` of commit 9ec096f on 8 cores, whose design files, benches and measurement code are those of this tree. No layout is drawn yet, so every transistor figure is a schematic figure, including the rows that name the extracted stage-1 core. Each figure is the worst of its corner, and a row that names fewer corners shows only those.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at most 1 LSB | 0 |  |  | transistors | met |
-| function | at most 1 LSB | 0 | 10 | 0 | transistors | pending (ss) |
-| inl | within 1 LSB | 1.33 | 3.75 | 0.92 | transistors | pending (tt, ss) |
-| missing_codes | 0 | 0 | 20 | 0 | transistors | pending (ss) |
-| settling_a | at most 0.5 % FS | 0.077 | 30.7 | 0.231 | transistors | pending (ss) |
-| settling_b | at most 0.5 % FS | 0.132 | 31.0 | 0.239 | transistors | pending (ss) |
-| phase_margin_a | at least 55 deg | 75.3 | -25.1 | 69.8 | transistors | pending (ss) |
-| phase_margin_b | at least 55 deg | 75.3 | -25.1 | 69.8 | transistors | pending (ss) |
-| phase_margin_small | at least 55 deg | 70.9 | -43.6 | 64.3 | transistors | pending (ss) |
-| cm_phase_margin | at least 55 deg | 102.9 | 55.9 | 105.7 | transistors | met |
-| power | at most 17 mW | 6.49 |  |  | transistors | met |
-| wakeup | at most 1 us | 0.138 | 1.05 (never settled) | 0.138 | transistors | pending (ss) |
-| startup | at most 1 us | 0.018 | 0.024 | 0.016 | transistors | met |
-| pd_current (stretch) | at most 2 uA |  |  | 29.9 | transistors | missed, gates nothing |
-| sndr, image_spur, sndr_80, model_residue |  |  |  |  | model | not built |
+| function_typical | at most 1 LSB | 0 |  |  | schematic | met |
+| function | at most 1 LSB | 0 | 0 | 0 | schematic | met |
+| inl | at most 1 LSB | 0.4603 | 0.4762 | 0.4444 | schematic | met |
+| missing_codes | at most 0 codes | 0 | 0 | 0 | schematic | met |
+| settling_a | at most 0.5 % FS | 0.2146 | 0.3886 | 0.229 | schematic | met |
+| settling_b | at most 0.5 % FS | 0.3854 | 0.2193 | 0.4201 | schematic | met |
+| phase_margin_a | at least 55 deg | 73.04 | 73.51 | 71.65 | schematic | met |
+| phase_margin_b | at least 55 deg | 73.05 | 73.51 | 71.65 | schematic | met |
+| phase_margin_small | at least 55 deg | 67.21 | 70.42 | 64.56 | schematic | met |
+| cm_phase_margin | at least 55 deg | 106.5 | 106.9 | 104.6 | schematic | met |
+| power | at most 17 mW | 7.927 |  |  | schematic | met |
+| wakeup | at most 1 us | 0.221 | 0.221 | 0.221 | schematic | met |
+| startup | at most 1 us | 0.01964 | 0.02434 | 0.0168 | schematic | met |
+| pd_current (stretch) | at most 2 uA |  |  | 5.931 | schematic | missed at ff |
+| sndr | at least 33 dB |  |  |  | model | not built, pending |
+| image_spur (5 seeds) | at most -45 dBc |  |  |  | model | not built, pending |
+| sndr_80 (stretch) | at least 33 dB |  |  |  | model | not built, pending |
+| model_residue | at most 3 mV |  |  |  | model | not built, pending |
+| logic_bench | at most 0 failures |  |  |  | logic, flow | not built, pending |
+| logic_reset | at most 0 outputs |  |  |  | logic, flow | not built, pending |
+| setup_slack_slow | at least 0 ns |  |  |  | logic, flow | not built, pending |
+| setup_slack_fast | at least 0 ns |  |  |  | logic, flow | not built, pending |
+| hold_slack_slow | at least 0 ns |  |  |  | logic, flow | not built, pending |
+| hold_slack_fast | at least 0 ns |  |  |  | logic, flow | not built, pending |
+| route_violations | at most 0 violations |  |  |  | logic, flow | not built, pending |
 
-The model rows (sndr, image_spur, sndr_80, model_residue), the logic rows (logic_bench, logic_reset) and the flow rows (slack and routing of the DEC) have no bench yet and stand in `signoff/pending`. Total power counts VDD, VREFP, VREFN and VCM. The DEC runs through d_cosim and draws nothing in ngspice, so its power is not in the figure yet.
+Every transistor row of the specification is met at tt, ss and ff on the schematic. That run ended SIGNOFF FAIL, because its pending list did not yet hold the five project rows below and still held two stretch rows, which the command refuses there. The list was corrected after it, and the run of `.ci/run` in a clean clone of the final commit ends SIGNOFF OPEN. Total power counts VDD, VREFP, VREFN and VCM. The DEC runs through d_cosim and draws nothing in ngspice, so its power is not in the figure yet. The model, logic and flow rows have no bench yet and stand in `signoff/pending`, and so does the stretch row pd_current, which is printed and gates nothing.
 
-At ss (1.62 V, -40 C) the stage opamps ring: the differential loop shows about -25 degrees of phase margin, so the residue does not settle and the converter misses codes. The opamp is resized at ss in the corner work, and until then every row that ss breaks stands in `signoff/pending`. At tt the INL of 1.33 LSB comes from the end transitions and from the transitions that the outer flash comparators set (doc/design/converter.md, section 4). The power-down current at ff and 85 C is 29.9 uA against the stretch row's 2 uA, while tt gives 0.11 uA. Simulation times are in doc/simulation_time.md.
+The project's own rows (boost rail and switch resistance, stress, clock order and skew, comparator trip points over common mode, stability operating point and feedback ratio, cmref servo margin, residue decisions and path lag, wake-up codes, power-down codes and reference current, and the fixed-seed mismatch set) are all met at every corner in the same run, except the five below, which stand in `signoff/pending` with their measured causes.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| boost_stress | at most 1.98 V | 1.932 | 1.896 | 2.079 | missed at ff |
+| dac_enable_delay | at most 2.1 ns | 2.342 | 3.465 | 1.861 | missed at tt, ss |
+| sampled_skew (3 seeds) | at most 10 ps | 23.2 |  |  | missed at tt |
+| sampled_settling_a (3 seeds) | at most 0.5 % FS | 1.585 |  |  | missed at tt |
+| sampled_settling_b (3 seeds) | at most 0.5 % FS | 1.881 |  |  | missed at tt |
+
+The blocks were also run once at the crossings of the supply, temperature and passive ranges outside CI (doc/crossings.md). The residue misses 0.5 % at ff with 1.62 V and 85 C, where the opamp's loaded DC gain falls to 45 dB, and marginally at two other crossings. These stand in `signoff/pending` too. Simulation times are in doc/simulation_time.md.
 
 ## 2 Commands
 
@@ -45,13 +65,13 @@ The main job converts eight mid-bin levels with the whole converter at transisto
 make convert
 ```
 
-The tests (the measurement code's own tests, then the whole sign-off on `signoff/snepa.toml`) are run by:
+The tests (the measurement code's own tests and the DEC's release test, then the whole sign-off on `signoff/snepa.toml`) are run by:
 
 ```
 make test
 ```
 
-`.ci/run` installs what it can, checks for the rest, prints `signoff/pending` and runs `make test` from a clean build.
+`.ci/run` installs what it can, checks for the rest, prints `signoff/pending` and runs `make test` from a clean build. The block benches at the crossings of the supply, temperature and passive ranges run outside CI with `make crossings`, which writes its table into build/crossings (doc/crossings.md).
 
 ## 3 Tools
 
@@ -61,11 +81,11 @@ The project needs the machine's `signoff` command, which judges every row of the
 
 | Folder | Contents |
 |---|---|
-| cells/ | Leaf xschem schematics and symbols: mdac, mdac_small, comparator, ladder, stage_logic, clockgen, bias |
+| cells/ | Leaf xschem schematics and symbols: mdac, mdac_small, comparator, ladder, stage_logic, clockgen, boost, bias |
 | spice/ | Levels above the leaves: stage, flash, snepa_analog, snepa (with the DEC through d_cosim) |
 | rtl/ | Error correction in SystemVerilog, and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each bench of `signoff/snepa.toml` |
-| tcl/ | Measurement code: code stream, code error, INL, missing codes, wake-up time, residue error |
+| tcl/ | Measurement code (code stream, code error, INL, missing codes, wake-up time, residue error and lag), the crossings runner, the simulation-time and results tables |
 | signoff/ | Sign-off configuration, the locked limits copy, the pending list |
-| tests/ | Tests of the measurement code (`cases/` holds their inputs), planted faults (`faults/`) |
-| doc/ | Design notes of each block and of the converter level, design review table, simulation times |
+| tests/ | Tests of the measurement code (`cases/` holds their inputs), the DEC release test, planted faults (`faults/`) |
+| doc/ | Design notes of each block and of the converter level, design review table, crossings, simulation times |

@@ -68,7 +68,7 @@ tests/faults/startup_wrong_net.patch ties the gate of MS1 to VN instead of ST. T
 
 ## 7 Design notes
 
-IB5 was added for the boost cell, whose error amplifier and ready delay run from it. The startup bench leaves IB5 open. The boost bench (doc/design/boost.md) reads about 12 uA from IB5 at ss into the boost cell's lvt diode, the same as IB1 at ss in the table above. IB1 to IB4 are unchanged. The startup bench at tt reads start_pd_us = 0.0196 with IB5 (0.018 before) and 19.99 uA, from `signoff sim signoff/wip_boost.toml startup --corner tt`.
+IB5 was added for the boost cell, whose error amplifier and ready delay run from it. The startup bench leaves IB5 open. The boost bench (doc/design/boost.md) reads about 12 uA from IB5 at ss into the boost cell's lvt diode, the same as IB1 at ss in the table above. IB1 to IB4 are unchanged. The startup bench at tt reads start_pd_us = 0.0196 with IB5 (0.018 before) and 19.99 uA, from `signoff sim signoff/snepa.toml startup --corner tt`.
 
 The first sizing used pfet_01v8 at 4/2 for the PMOS pair. The operating point put VP at 0.23 V with 20 uA, so MN2 was in triode. The pair was changed to pfet_01v8_lvt at 8/1.
 

@@ -145,8 +145,8 @@ The stress changes above were measured with `signoff sim signoff/snepa.toml boos
 
 - Stress at ff (row boost_stress, 2.079 V against 1.98 V). The largest pair is now the level-down node R11E (and R12E), kicked 0.099 V below VSS by the 20 V/ns fall of the level-shifter node X1E through the gate-drain capacitance of MR1E, at the P1E falling edge. The late-phase R11 and R12 reach 0.067 V below VSS (2.047 V). Slowing the kick needs a slower R1 node, and every such attempt delayed the input PMOS turn-off past the DAC enable or shortened the tracking window.
 - Under the kicks above, every thin-oxide logic node of both cells overshoots its rail by 20 to 47 mV at ff as its driver's input switches (the stage_logic latch nodes LHB_N at 2.025 V, QA at 2.023 V, the NAND and inverter outputs). The clockgen outputs P1, P2, P1B and P2B, which drive thin gates here, overshoot VDD by 31 to 32 mV. The switch PMOS gates on P1BR to P2EBR sit at VDD over a 0 V channel in the release hold, which is exactly 1.98 V at ff, and their edges add up to 10 mV (stress_switch_v 1.989 V). P1BH reaches 2.012 V for the same reason. With VDD at 1.98 V and a 0 V channel, the 1.98 V rule leaves no margin for the edge overshoot of any CMOS driver, so the row is met at ff only if the rule or the ff supply carries such a margin, or if every gate driven from the rail is thick-oxide.
-- Power: 1.95 mW at tt. A scratch run at tt (device currents averaged over 100 ns once settled) gave before this round: pump drivers 0.48 mA and pump recharge 0.33 mA for 0.22 mA delivered into VB, rail complements 0.16 mA, error amplifier 0.09 mA and bias copies about 0.04 mA. The antiphase pump drive gave most of the 0.11 mA saved at tt (scratch runs at ff: 1.344 mA before, 1.247 mA with antiphase drive and the smaller taper). The rail complements and the boosted loads (0.12 mA from VB, twice that from VDD) are the loads themselves. The error amplifier current sets the gate pole of the loop and the start, which has only 10 ns of margin at ss, so it was left alone.
-- Mismatch (row sampled_skew, tt, three fixed seeds, run with the tt command above): skew_boost_ps reads 23.2, 9.0 and 8.3 ps against 10 ps (5.0 ps without mismatch), so the row is missed. The cell of the previous round in the same bench gives 5.2 ps without mismatch and 17 ps with the first seed, so the row was missed before this round too (the seed draws per device, so the two cells do not get identical draws). The 5 ps without mismatch comes with the new decision pattern of the bench, under which the previous cell reads 5.2 ps as well. Which devices set the spread (clockgen or the early-phase channels here) was not measured. The same run gives VB from 2.177 to 2.211 V at the end of a phase (sigma 20 mV), and at ss (the ss command above also ran three samples) one seed left VB at 2.138 V, below its window, so that sample failed every VB figure. Which devices set the regulator offset (the error amplifier pair, its lvt copies or the thick-oxide mirrors of 2 and 4 um into the VPUMP domain) was not traced. Neither spread was worked on in this round.
+- Power: 1.95 mW at tt. A scratch run at tt (device currents averaged over 100 ns once settled) gave, for the first version of the cell: pump drivers 0.48 mA and pump recharge 0.33 mA for 0.22 mA delivered into VB, rail complements 0.16 mA, error amplifier 0.09 mA and bias copies about 0.04 mA. The antiphase pump drive gave most of the 0.11 mA saved at tt (scratch runs at ff: 1.344 mA before, 1.247 mA with antiphase drive and the smaller taper). The rail complements and the boosted loads (0.12 mA from VB, twice that from VDD) are the loads themselves. The error amplifier current sets the gate pole of the loop and the start, which has only 10 ns of margin at ss, so it was left alone.
+- Mismatch (row sampled_skew, tt, three fixed seeds, run with the tt command above): skew_boost_ps reads 23.2, 9.0 and 8.3 ps against 10 ps (5.0 ps without mismatch), so the row is missed. The first version of the cell in the same bench gives 5.2 ps without mismatch and 17 ps with the first seed, so the row was missed with the first version too (the seed draws per device, so the two cells do not get identical draws). The 5 ps without mismatch comes with the new decision pattern of the bench, under which the previous cell reads 5.2 ps as well. Which devices set the spread (clockgen or the early-phase channels here) was not measured. The same run gives VB from 2.177 to 2.211 V at the end of a phase (sigma 20 mV), and at ss (the ss command above also ran three samples) one seed left VB at 2.138 V, below its window, so that sample failed every VB figure. Which devices set the regulator offset (the error amplifier pair, its lvt copies or the thick-oxide mirrors of 2 and 4 um into the VPUMP domain) was not traced. Neither spread has been worked on yet.
 - The ready delay comes from IB5 charging a capacitor, so it spreads with the bias current: VB is inside its window 0.012 us after the bias has settled at ff and 0.090 us at ss.
 - The boosted P1H and P2H rise about 2.4 ns after P1 and P2 at ss (1.8 ns at ff) because the level-shifter node rises through the 1 um cross-coupled PMOS, so the boosted non-overlap is 1.70 ns at ss against 0.3 ns needed.
 - The rail phases P1 to P2EB drive only the pump input stages and the level shifters here (0.1 pF each in the bench). Any other rail-level user adds to that load.

@@ -94,7 +94,7 @@ The stage_logic devices are listed below.
 
 ## 4 Results
 
-The clock figures come from `signoff sim signoff/wip_clock.toml clocks --corner CORNER` (a copy of signoff/snepa.toml with the rows of section 4.1), which runs benches/clocks.sp on the schematic. The bench drives CLK through 50 ohm with 100 ps edges, PD through 1 kohm with 1 ns edges and VDD through 0.2 ohm. Each phase net and complement and each window is loaded with 0.1 pF of cap_mim_m3_1, STROBE with 0.4 pF and DCLK with 20 fF. Two copies of the cell run in one record:
+The clock figures come from `signoff sim signoff/snepa.toml clocks --corner CORNER`, which runs benches/clocks.sp on the schematic. The bench drives CLK through 50 ohm with 100 ps edges, PD through 1 kohm with 1 ns edges and VDD through 0.2 ohm. Each phase net and complement and each window is loaded with 0.1 pF of cap_mim_m3_1, STROBE with 0.4 pF and DCLK with 20 fF. Two copies of the cell run in one record:
 
 - Copy A starts in power-down with CLK running, is released 3.4 ns into a CLK high phase, runs six cycles of each phase and re-enters power-down 0.75 ns after a CLK rising edge, inside the kill pulse.
 - Copy B is released 0.3 ns before a CLK falling edge. Its CLK then stops high and PD rises, so only the backup clear can stop it.
@@ -123,7 +123,7 @@ The bench takes 44.8 s (tt), 46.7 s (ss) and 48.9 s (ff) of CPU time, measured w
 
 An operating point of one clockgen at ff, 85 C with PD high gives 4.2 nA of supply current with CLK low and with CLK high (scratch deck /tmp/clock/lk_0.sp). The largest single current is 0.46 nA, the off NMOS of IST2. The earlier cell, loaded and driven the same way in the same bench, drew 20.5 uA at ff (0.134 uA at tt) and gave first_strobe_ok = 0 at tt, because copy A's first STROBE rose as PD fell.
 
-The bench was also run once at the crossings below, outside CI, with `signoff sim signoff/wip_clock.toml clocks --corner C --at temp=T --at vdd=V`. Every flag was 1 at each crossing, and strobe_sample_ps stayed within 22 to 50 ps.
+The bench was also run once at the crossings below, outside CI, with `signoff sim signoff/snepa.toml clocks --corner C --at temp=T --at vdd=V`. Every flag was 1 at each crossing, and strobe_sample_ps stayed within 22 to 50 ps.
 
 | Crossing | nonoverlap_ns | skew_ps | backup_clear_ns | pd_current_ua |
 |---|---|---|---|---|

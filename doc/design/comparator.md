@@ -73,7 +73,7 @@ trip_cm_error_mv is the largest trip-point error of all three sets. trip_stage_w
 
 ### 4.2 Figures
 
-The figures at the three corners are given below, from `signoff sim signoff/wip_comparator.toml trip --corner CORNER` with the present cells (the trip bench and cells of signoff/snepa.toml).
+The figures at the three corners are given below, from `signoff sim signoff/snepa.toml trip --corner CORNER` with the present cells (the trip bench and cells of signoff/snepa.toml).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -103,7 +103,7 @@ At ss the decision takes 0.627 ns, within the 2 ns of the DAC window. The compar
 
 ### 4.3 Mismatch
 
-The trip bench was run at tt with the kit's mismatch switched on, seeds 1 to 8, each as one sample the way `signoff sim signoff/wip_comparator.toml trip --corner tt --samples N` draws it (the tt_mm model section, which sets MC_MM_SWITCH = 1, and `.option seed` = sample number). Every comparator instance draws its own mismatch, so each sample gives 7 stage and 10 flash trip points. The offset of a comparator is its trip-point error less the error of the same instance without mismatch. The results are given below.
+The trip bench was run at tt with the kit's mismatch switched on, seeds 1 to 8, each as one sample the way `signoff sim signoff/snepa.toml trip --corner tt --samples N` draws it (the tt_mm model section, which sets MC_MM_SWITCH = 1, and `.option seed` = sample number). Every comparator instance draws its own mismatch, so each sample gives 7 stage and 10 flash trip points. The offset of a comparator is its trip-point error less the error of the same instance without mismatch. The results are given below.
 
 | Kind | Draws | Mean (mV) | Sigma (mV) | Largest offset (mV) | Largest error of a sample (mV) |
 |---|---|---|---|---|---|
@@ -116,7 +116,7 @@ The former design measured 9.0 mV (1 sigma) on one comparator with seeds 1 to 30
 
 ### 4.4 Converter
 
-The whole converter was run once with this comparator at tt, `signoff sim signoff/wip_comparator.toml ramp --corner tt` (28.8 CPU-min), with the stage cores, clock generator and boost cell as they stood in the tree at the time. It gave an INL of 0.476 LSB and no missing code on either path, against 1.33 LSB with the former comparator. The deck also prints r4_cm_dip_mv, the largest drop of (R4P + R4N)/2 from its value where STROBE rises through 10 % of VDD to its lowest point within the next 1 ns. It read 130 mV. That window also holds the phase change of stage 4, whose early phase falls about 40 ps after STROBE and whose other phase rises within the next nanosecond, so the figure is not the comparator kickback alone. The source set of the trip bench gives 26.6 mV for the kickback alone.
+The whole converter was run once with this comparator at tt, `signoff sim signoff/snepa.toml ramp --corner tt` (28.8 CPU-min), with the stage cores, clock generator and boost cell as they stood in the tree at the time. It gave an INL of 0.476 LSB and no missing code on either path, against 1.33 LSB with the former comparator. The deck also prints r4_cm_dip_mv, the largest drop of (R4P + R4N)/2 from its value where STROBE rises through 10 % of VDD to its lowest point within the next 1 ns. It read 130 mV. That window also holds the phase change of stage 4, whose early phase falls about 40 ps after STROBE and whose other phase rises within the next nanosecond, so the figure is not the comparator kickback alone. The source set of the trip bench gives 26.6 mV for the kickback alone.
 
 ## 5 Timing
 

@@ -2,13 +2,13 @@
 
 ## 1 Design
 
-The converter is built from the seven leaf cells by three SPICE levels. spice/stage.spice holds stage and stage_small (a stage core, its two comparators at +-Vref/4 and its stage_logic), spice/flash.spice the three flash comparators, and spice/snepa_analog.spice the bias, the clock generator, the ladder, four stages and the flash. Stages 1 and 3 sample in P1 and stages 2 and 4 in P2, so each stage samples the residue of the path that its predecessor is amplifying. spice/snepa.spice adds the error correction through d_cosim. The whole converter has 1,434 MOSFETs.
+The converter is built from the eight leaf cells by three SPICE levels. spice/stage.spice holds stage and stage_small (a stage core, its two comparators at +-Vref/4 and its stage_logic), spice/flash.spice the three flash comparators, and spice/snepa_analog.spice the bias, the clock generator, the boost cell, the ladder, four stages and the flash. The boost cell takes the rail-level phases of the clock generator and drives the stage cores with boosted NMOS gate phases (P1H, P2H, P1EH, P2EH, P1BH, P2BH) and retimed rail-level complements (P1BR, P2BR, P1EBR, P2EBR). Each stage_logic keeps the rail-level P1 and P2 for its gating and drives its DAC switches from VB. Stages 1 and 3 sample in P1 and stages 2 and 4 in P2, so each stage samples the residue of the path that its predecessor is amplifying. spice/snepa.spice adds the error correction through d_cosim. The whole converter has 1,434 MOSFETs.
 
 Phase, strobe and residue nets between the blocks carry estimated wire loads, listed below.
 
 | Net | Load | Reason |
 |---|---|---|
-| P1, P2, P1E, P2E and complements | 40 fF each | About 400 um of metal 2 past four stages |
+| Boosted phases, retimed complements, P1, P2 and VB | 40 fF each | About 400 um of metal 2 past four stages |
 | G1, G2 | 30 fF | Windows of four stage_logic cells |
 | STROBE | 40 fF | Eleven comparators |
 | Residues R1P to R4N | 5 fF | Short runs between neighbouring stages |
@@ -21,12 +21,12 @@ Every converter bench feeds the input, references and CLK through 50 ohm, PD thr
 | Bench | Stimulus | Figures |
 |---|---|---|
 | convert | Eight mid-bin levels (codes 3, 60, 20, 43, 12, 51, 28, 35), two samples each | code_error_lsb, power_mw |
-| ramp | 136 steps of half an LSB from 1.75 LSB below to 1.75 LSB above full scale, each held for two samples | inl_lsb, missing_codes, per path |
-| residue | Stage 1 with stage 2 as load, +-0.59 V alternating every sample, the pattern shifted once | settling_a_pct, settling_b_pct |
-| wake | Code 43 at mid-bin, two power-down releases in one record | wakeup_us, pd_code |
+| ramp | 136 steps of half an LSB from 1.75 LSB below to 1.75 LSB above full scale, each held for two samples | inl_lsb, missing_codes, per path, r4_cm_dip_mv |
+| residue | Bias, clockgen, boost, stage 1 with stage 2 as load. Full-scale alternation, d = 1 residues after full-scale ones on both paths, then a 29 MHz sine whose samples sit within 30 degrees of its zero crossings. Each residue is judged against the charge held on Cs and Cf at the fall of the path's early phase and the stage's own decision. | settling_a_pct, settling_b_pct, lag_a_ps, lag_b_ps, lag_mismatch_ps, decision_errors |
+| wake | Code 43 at mid-bin, two power-down releases in one record, the first with CLK low and the floating nodes at VSS, the second with CLK high and the nodes at VDD | wakeup_us, pd_code, wrong_codes (codes neither 0 nor within 1 LSB) |
 | powerdown | PD high, CLK running | supply_ua, reference_ua |
 
-The decks keep ngspice's trtol at 7 with `set xtrtol=7`. The XSPICE bridges otherwise cut it to 1, which doubled the run time of the convert bench (7.3 to 3.3 minutes) with the same codes and a power figure within 0.05 %. The decks also use KLU and a 0.5 ns maximum step, except the residue bench, whose figure moved by about 1 mV at 0.5 ns and which keeps 50 ps.
+The convert, ramp and residue decks start VB at 2.2 V and the pump reservoir at 3.0 V with .ic, as after a wake-up, so their first samples are taken with running switches. The wake bench starts from zero and shows the start of the boosted rail. The decks keep ngspice's trtol at 7 with `set xtrtol=7`. The XSPICE bridges otherwise cut it to 1, which doubled the run time of the convert bench (7.3 to 3.3 minutes) with the same codes and a power figure within 0.05 %. The decks also use KLU and a 0.5 ns maximum step, except the residue bench, whose figure moved by about 1 mV at 0.5 ns and which keeps 50 ps.
 
 ## 3 Design failures
 
@@ -37,10 +37,34 @@ The failures met at the converter level are listed below with their cause and fi
 | The wake bench gave no second figure, with "mismatched XSPICE/co-simulator input counts: 13/0" | A second run after `reset` cannot restart the Icarus co-simulation, and a second DEC instance in the same process is refused | One record with two releases. The floating nets start at VSS, and bench-only switches pull them to VDD during the second power-down. |
 | Stage-1 residue 0.94 % of full scale at tt | Charge left on the shared summing nodes, and 75 uA of ladder current through the 50 ohm reference sources | Summing-node equalizer in the stage core (doc/design/mdac.md, section 8), ladder resistance raised five times (doc/design/comparator.md, section 6) |
 | Convert bench measured no power | A measure used v(vdd_src), which the deck did not save | The supply node is saved |
+| Every row at ss failed, the stage opamps seemed to ring with -25 degrees of margin | The transmission gates were open at mid-rail at 1.62 V, -40 C (46 kohm at 0.9 V), so the loop gain where abs(A) = 2 was 0.1 | NMOS gates boosted to VB (doc/design/boost.md, doc/design/mdac.md section 10) |
+| Residue bench judged against the cap voltage just after the late phase fell: 1.74 % at tt with rail drive, 0.66 % with the gates at 2.2 V (scratch runs with a stand-in for the boost cell) | The input switches inject charge into the floating bottom plates as they open, which moves the voltage across Cs and Cf by up to 11 mV without changing the charge on the top plates that the residue is built from | The held value is read where the early phase falls through half its swing, while the input switches are still on (0.34 % and 0.16 % for paths A and B with rail drive at tt, from the same waveforms) |
+| Wake bench at ss: code 35 for code 43 on the first code after each release, then 42 and 43 | The release counter passed the code after eight DEC clocks, while VB reaches its window only about 0.12 us after the release at ss, so those samples were taken with rail-level gates | Release counter of twelve DEC clocks (doc/design/dec.md) |
+| Converter decks refused with "IC on non-existent node" | VB is a port of the boost cell, so it is a net of snepa_analog, not of xboost | .ic on xdut.xanalog.vb |
 | Ramp at tt produced no code 0 or 63 with the ramp ending 0.25 LSB inside full scale, so no endpoint fit was possible | The end transitions lie more than 0.75 LSB outside their ideal places at tt | The ramp runs 1.75 LSB past each end, so T1 and T63 are observed. The transitions themselves stay open (section 4). |
 
-## 4 Open items
+## 4 Results
 
-- At ss (1.62 V, -40 C) the stage opamps ring, with about -25 degrees of differential phase margin, so function, settling, ramp and wake fail there.
-- At tt the INL is 1.33 LSB. The end transitions T1 and T63 lie 1 LSB outside their ideal places, and the transitions that the outer flash comparators set (odd codes) lie 0.25 to 0.75 LSB off, alternating in sign, while the transitions that the stage comparators and the middle flash comparator set are within 0.25 LSB. The half-LSB steps resolve a transition only to 0.5 LSB. The stage-4 residue holds within about 25 mV while the flash decides, so kickback does not explain it. The flash trip point scales with the ratio of the signal and threshold overdrives, so a stage-4 output common mode away from 0.9 V moves the outer flash thresholds. This has not been measured yet.
+The converter figures below come from one whole `signoff run signoff/snepa.toml` of commit 9ec096f, on the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| code_error_lsb (convert) | 0 | 0 | 0 |
+| inl_lsb, worse path (ramp) | 0.460 | 0.476 | 0.444 |
+| missing_codes (ramp) | 0 | 0 | 0 |
+| settling_a_pct, settling_b_pct (residue) | 0.215, 0.385 | 0.389, 0.219 | 0.229, 0.420 |
+| wakeup_us, both starting states (wake) | 0.221 | 0.221 | 0.221 |
+| wrong_codes after the releases (wake) | 0 | 0 | 0 |
+| power_mw (convert) | 7.93 | | |
+| supply_ua in PD (powerdown) | | | 5.93 |
+
+The first converter read 3.75 LSB of INL, 20 missing codes and a code error of 10 LSB at ss, and 1.33 LSB of INL at tt. The ss figures came from the switches (doc/design/mdac.md, section 10), the tt INL from the flash comparators' trip point moving with the stage-4 common mode (doc/design/comparator.md). Under the fixed-seed mismatch set at tt the converter reads a code error of 1 and 0 LSB (seeds 1 and 2).
+
+The wake-up time is set by the release counter of the DEC, twelve DEC clocks after the synchronized release, so it is the same at every corner.
+
+## 5 Open items
+
+- The stage-1 residue carries the stage's static offset under mismatch, -3 to -17 mV over three seeds at tt, which the redundancy absorbs but which the sampled settling rows count (signoff/pending).
+- The d = 1 residues of the 29 MHz sine segment carry about 2.5 mV more error than the held d = 1 levels, and the last sine sample, 4 mV from the -Vref/4 threshold, about 4.6 mV at tt. The residues are settled at the end of the phase, so the error is static. A comparator that resolves late kicks the input while the path is still tracking, which fits the pattern, but this has not been measured.
+- STROBE is timed to clockgen's rail-level early phase (24 ps ahead of it at tt in the clocks bench), while the sampling instant is the boosted early phase, which falls 1.09 ns after the CLK edge at tt in the residue bench. The delay of the boost cell between the two has not been measured as a row. Each 0.1 ns of lead costs about 11 mV at the stage comparator at 29 MHz and full scale, inside the redundancy.
 - The DEC's power is not in power_mw, because d_cosim draws nothing.

@@ -101,22 +101,22 @@ The opamp draws 1.03 mA from VDD at tt, including the 20 uA taken through IBIAS 
 
 ## 5 Measured figures
 
-The figures below are from the schematic. The stability figures at ss and ff are given in section 9.
+The figures below are from the schematic, from one whole `signoff run signoff/snepa.toml` of commit 9ec096f. The NMOS switch gates sit at 2.1 V in the stability bench and at the boost cell's VB in the residue bench.
 
-| Figure | mdac | mdac_small | Command |
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| Phase margin, path A, beta one half with the stage-2 load | 75.3 deg | 70.9 deg | `signoff sim signoff/snepa.toml stability --corner tt` |
-| Phase margin, path B | 75.3 deg | | same |
-| Frequency of abs(A) = 2 | 232 MHz | 221 MHz | same |
-| Loaded DC gain | 63.6 dB | 62.8 dB | same |
-| CM loop phase margin | 102.9 deg at 60 MHz | | same |
-| Operating point CM error | 0.53 mV | | same |
-| Full-scale residue error, pulse phases, ideal reference difference | -1.55 mV, +1.55 mV | -1.62 mV, +1.62 mV | scratch transient (section 9) |
-| Output CM at the end of amplification, same run | 0.899 V | 0.899 V | same |
-| Residue error, path A and B (settling_a_pct, settling_b_pct) | 0.587 %, 0.618 % | | `signoff sim signoff/snepa.toml residue --corner tt`, before the servo |
-| Supply current | 1.03 mA | | scratch operating point |
+| Phase margin, path A and path B, beta one half with the stage-2 load (deg) | 73.0 | 73.5 | 71.7 |
+| Phase margin, mdac_small (deg) | 67.2 | 70.4 | 64.6 |
+| CM loop phase margin (deg) | 106.5 | 106.9 | 104.6 |
+| cmref servo phase margin, mdac and mdac_small (deg) | 76.1, 76.2 | 76.8, 77.3 | 76.6, 76.5 |
+| abs(beta) where abs(A) = 2 against 1 MHz, path A | 1.08 | 1.06 | 1.09 |
+| Operating point CM error (mV) | 0.25 | 6.6 | 11.3 |
+| Stage-1 residue error, path A and B (% of 1.2 V) | 0.215, 0.385 | 0.389, 0.219 | 0.229, 0.420 |
+| Lag of the held charge behind the source, path A and B (ps) | 191.5, 189.4 | 206.1, 207.3 | 162.1, 159.9 |
 
-The residue bench figure was measured before the servoed replica and is almost entirely the reference drop described in section 8. It has not been repeated.
+The lag is measured from the source before its 50 ohm, at the fall of the boosted early phase, so it holds the source resistance, the input switch and the timing of the top-plate switch against that edge. Only the difference between the paths reaches the image.
+
+The residue set holds full-scale alternation, d = 1 residues after full-scale ones on both paths, and a 29 MHz sine segment, each judged against the charge held on Cs and Cf and the stage's own decision. The worst residues are the d = 1 samples of the sine segment (converter.md, section 5).
 
 ## 6 Stability bench
 

@@ -50,7 +50,7 @@ The delay from the CLK rising edge to the enable of the amplifying path at half 
 | ss | 3.46 | 1.15 | 0.054 |
 | ff | 1.86 | 0.84 | 0.069 |
 
-The path at ss was timed on node crossings of a scratch run of the same bench, at half VDD for rail-level nodes and half VB for the boosted ones. The table gives the slowest enable (MID of path A, whose decision changes from UP) with the latch sizes of the previous round and with the final ones, in ns after the CLK edge.
+The path at ss was timed on node crossings of a scratch run of the same bench, at half VDD for rail-level nodes and half VB for the boosted ones. The table gives the slowest enable (MID of path A, whose decision changes from UP) with the earlier latch sizes and with the final ones, in ns after the CLK edge.
 
 | Event | Previous latch | Final latch |
 |---|---|---|
@@ -67,14 +67,14 @@ Clockgen takes 2.54 ns of the 3.46 ns at ss, since the window opens after P2 has
 
 ## 5 Design notes
 
-The first two notes below came from the bench of the previous round (`signoff sim signoff/wip_boost.toml boost --corner ss`), whose window wiring made the enable wait for SB alone. Making the latch PMOS devices standard-threshold instead of hvt left the ss delay at 2.94 ns, and the hvt devices stayed. That run could not see the latch, which is on the critical path with the wiring of the converter. Level-shifter pull-downs of 16 um with rail-level enable inverters of 2/4 um gave 2.98 ns at ss, slower than 6 um with 1/2 um, because the larger gates load the NAND and its inverter more than they speed the shifter. The smaller sizes were kept.
+The first two notes below came from an earlier version of the bench (`signoff sim signoff/snepa.toml boost --corner ss`), whose window wiring made the enable wait for SB alone. Making the latch PMOS devices standard-threshold instead of hvt left the ss delay at 2.94 ns, and the hvt devices stayed. That run could not see the latch, which is on the critical path with the wiring of the converter. Level-shifter pull-downs of 16 um with rail-level enable inverters of 2/4 um gave 2.98 ns at ss, slower than 6 um with 1/2 um, because the larger gates load the NAND and its inverter more than they speed the shifter. The smaller sizes were kept.
 
-The attempts below were run with scratch copies of benches/boost.sp under the corner header of a sign-off run. The first two used the bench of the previous round, whose window wiring made the enable wait for SB alone.
+The attempts below were run with scratch copies of benches/boost.sp under the corner header of a sign-off run. The first two used an earlier version of the bench, whose window wiring made the enable wait for SB alone.
 
 | Attempt | Figure at ss (ff) | Result |
 |---|---|---|
 | Rail-level enable inverters 2/4 um, output drivers 16/4 um, level-shifter pull-downs 8 um | enable 2.88 ns (1.55 ns), dac_gap 0.004 ns | Faster by 0.06 ns, but the DAC switch then starts to conduct with the input PMOS of the same path barely off. Not kept. |
-| Window wiring as in the converter, cells of this round before the latch change | enable 3.59 ns, glitch 1.39 ns, dac_gap 0.053 ns | Reference for the latch change. The tt run gave 2.39 ns. |
+| Window wiring as in the converter, present cells before the latch change | enable 3.59 ns, glitch 1.39 ns, dac_gap 0.053 ns | Reference for the latch change. The tt run gave 2.39 ns. |
 | Latch inverters 1.05/2.1 um, gates 0.84 um | enable 3.46 ns, glitch 1.18 ns, dac_gap 0.056 ns | Only the decision path gets faster. |
 | Latch inverters 1.68/3.36 um, gates 1.26 um, enable inverters 2/4 um, drivers 12/4 um | enable 3.40 ns, glitch 1.50 ns, dac_gap 0.010 ns, VB droop 2.110 V | The faster rail and output stages also speed the stale enable that follows SB, which eats the DAC gap and loads VB. Not kept. |
 | Latch inverters 1.68/3.36 um, gates 1.26 um | see section 4 | Kept. PD leakage of the cell at ff 85 C, from a transient with the latches set: 2.36 nA from VDD against 2.23 nA before. |
