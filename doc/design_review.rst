@@ -152,7 +152,8 @@ the test or run that covers it.
        the regulated rail VB by the boost cell and the boosted drivers of
        stage_logic.
      - boost bench rows (VB, stress, on-resistance of each switch kind);
-       every transistor row at ss
+       every transistor row of the specification, met at ss in the whole
+       run
    * - V2
      - The stability bench fed the opamp an ideal 20 uA and took its refresh
        voltages from a table chosen by the supply.
@@ -182,7 +183,10 @@ the test or run that covers it.
      - Misses the stretch row
      - Pull-ups of nodes that are low in PD are pfet_01v8_hvt or long
        pfet_01v8 in clockgen and stage_logic, the boost cell is off in PD.
-     - powerdown bench; clocks and boost bench PD current rows
+       The converter draws 5.93 uA at ff 85 C, most of the rest in the
+       stage cores' lvt devices, which are not switched off yet.
+     - powerdown bench (pd_current, stretch, missed); clocks and boost
+       bench PD current rows; signoff/pending
    * - V6
      - Four wrong non-zero codes after each PD release.
      - Confuses a user
@@ -199,8 +203,14 @@ the test or run that covers it.
      - The four-input StrongARM's trip point moves with the signal CM, and
        the flash kickback drops R4's CM by 75 mV, so codes 0 and 63 are lost.
      - Blocks inl
-     - See doc/design/comparator.md.
-     - trip bench CM and overdrive sweep; ramp bench R4 CM record
+     - Each input device of the comparator has its own res_high_po source
+       resistor and its own clocked tail switch, so its current is close to
+       linear in its gate voltage and the comparison no longer depends on
+       the common mode of either pair. 6 fF from each input to CLK returns
+       the charge the inputs draw at the strobe.
+     - trip bench (trip_common_mode row, CM at 0.825, 0.9 and 0.975 V and
+       a stage-like source); ramp bench (inl 0.46 LSB at tt, 0.48 at ss,
+       0.44 at ff, r4_cm_dip_mv printed)
    * - V9
      - The measurement tests passed with abs() removed, the wake tolerance
        doubled, a never-settled fallback of 0, the expected code from the
@@ -215,7 +225,7 @@ the test or run that covers it.
        final current, so a start at 2.6 times the design current passed.
      - startup row blind
      - Each branch must settle within 5 % of the PD-release branch.
-     - startup bench and its planted fault
+     - startup bench; the planted start-up fault is caught at every corner
    * - V11
      - A wake-up that never settles read as the time PD stayed low.
      - wakeup row could pass a dead converter
@@ -273,7 +283,9 @@ what covers it.
      - A thin-oxide stage between VB and VSS puts VB across an oxide.
      - Device stress
      - Every device on VB or VPUMP is thick-oxide.
-     - boost_stress row
+     - boost_stress row: met at tt and ss, missed at ff (2.079 V), where
+       thin-oxide logic nodes at VDD = 1.98 V overshoot their rail
+       (signoff/pending)
    * - P4
      - A fixed window on abs(L) refuses healthy loops, because beta is near
        0.4 with the summing-node parasitics.
@@ -300,7 +312,8 @@ what covers it.
      - A central boost cell would delay only the d = 1 DAC enables.
      - Costs settling time
      - Boosted drivers in each stage_logic.
-     - residue bench d = 1 residues; dac_enable_delay row
+     - residue bench d = 1 residues; dac_enable_delay row, missed at tt and
+       ss because the decision window opens late (signoff/pending)
    * - P9
      - A release counter of seven DEC clocks lets one code with d1 = 0
        through.
@@ -311,5 +324,6 @@ what covers it.
      - The plan said both early phases fall on the same CLK edge.
      - Hygiene
      - Alternate edges through matched stages.
-     - sampling_skew and boost_skew rows
+     - sampling_skew and boost_skew rows; sampled_skew under mismatch is
+       missed (23.2 ps on one of three seeds, signoff/pending)
 

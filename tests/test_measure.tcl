@@ -395,53 +395,34 @@ test post-ramp-inl "the INL figure is the worse path, either path" -setup {
     removeDirectory ramp_inl_odd
 } -result {{0 {{inl_lsb = 1}}} {0 {{inl_lsb = 1}}}}
 
-test post-wake-worse-first "the wake figure is the slower release when it comes first" -setup {
-    set directory [makeDirectory wake_first_case]
-    write_record [file join $directory wake.txt] [wake_record {0 0 0 0 5 43 43 43 0 0 43 43 43 43 43 43}]
-} -body {
+# Figures of the wake post-processing on a record of the given codes, with
+# the lines that match a pattern; the record's folder is removed again.
+proc wake_post {name codes pattern} {
+    set directory [makeDirectory $name]
+    write_record [file join $directory wake.txt] [wake_record $codes]
     lassign [run_post wake $directory] status output
-    list $status [regexp -inline -line {^wakeup_us = .*$} $output]
-} -cleanup {
-    removeDirectory wake_first_case
+    removeDirectory $name
+    return [list $status [regexp -all -inline -line $pattern $output]]
+}
+
+test post-wake-worse-first "the wake figure is the slower release when it comes first" -body {
+    wake_post wake_first_case {0 0 0 0 5 43 43 43 0 0 43 43 43 43 43 43} {^wakeup_us = .*$}
 } -result {0 {{wakeup_us = 0.03055}}}
 
-test post-wake-tolerance "codes 2 LSB off delay the wake figure" -setup {
-    set directory [makeDirectory wake_tolerance_case]
-    write_record [file join $directory wake.txt] [wake_record {0 0 41 45 41 43 43 43 0 0 43 43 43 43 43 43}]
-} -body {
-    lassign [run_post wake $directory] status output
-    list $status [regexp -inline -line {^wakeup_low_us = .*$} $output]
-} -cleanup {
-    removeDirectory wake_tolerance_case
+test post-wake-tolerance "codes 2 LSB off delay the wake figure" -body {
+    wake_post wake_tolerance_case {0 0 41 45 41 43 43 43 0 0 43 43 43 43 43 43} {^wakeup_low_us = .*$}
 } -result {0 {{wakeup_low_us = 0.03055}}}
 
-test post-wake-never "a release that never settles fails and prints no wake figure" -setup {
-    set directory [makeDirectory wake_never_case]
-    write_record [file join $directory wake.txt] [wake_record {0 0 20 30 43 43 30 20 0 0 43 43 43 43 43 43}]
-} -body {
-    lassign [run_post wake $directory] status output
-    list $status [regexp -all -line {^wakeup_us = } $output] [regexp -all -line {^wakeup_low_us = } $output]
-} -cleanup {
-    removeDirectory wake_never_case
-} -result {1 0 0}
+test post-wake-never "a release that never settles fails and prints no wake figure" -body {
+    wake_post wake_never_case {0 0 20 30 43 43 30 20 0 0 43 43 43 43 43 43} {^wakeup(?:_low)?_us = .*$}
+} -result {1 {}}
 
-test post-wake-offset "codes settled 2 LSB off the input's code never wake" -setup {
-    set directory [makeDirectory wake_offset_case]
-    write_record [file join $directory wake.txt] [wake_record {0 0 45 45 45 45 45 45 0 0 45 45 45 45 45 45}]
-} -body {
-    lindex [run_post wake $directory] 0
-} -cleanup {
-    removeDirectory wake_offset_case
+test post-wake-offset "codes settled 2 LSB off the input's code never wake" -body {
+    lindex [wake_post wake_offset_case {0 0 45 45 45 45 45 45 0 0 45 45 45 45 45 45} {^wakeup_us = .*$}] 0
 } -result 1
 
-test post-wake-wrong "wrong codes after each release are counted, zeros are not" -setup {
-    set directory [makeDirectory wake_wrong_case]
-    write_record [file join $directory wake.txt] [wake_record {0 0 0 4 43 43 43 43 0 0 19 8 0 43 43 43}]
-} -body {
-    lassign [run_post wake $directory] status output
-    list $status [regexp -all -inline -line {^wrong_codes\w* = .*$} $output]
-} -cleanup {
-    removeDirectory wake_wrong_case
+test post-wake-wrong "wrong codes after each release are counted, zeros are not" -body {
+    wake_post wake_wrong_case {0 0 0 4 43 43 43 43 0 0 19 8 0 43 43 43} {^wrong_codes\w* = .*$}
 } -result {0 {{wrong_codes_low = 1} {wrong_codes_high = 2} {wrong_codes = 3}}}
 
 # ------------------------------------------------------------------------------

@@ -13,7 +13,7 @@ VREFP/VREFN/VCM -> DAC switches, threshold ladder, CM switches;  VREFP -> VB reg
 
 ## 1 Results
 
-The table below gives every row of the specification with its figure at each corner. It is written by `tclsh tcl/results_table.tcl signoff/snepa.limits.toml build/signoff/snepa/spec/values.csv` from one whole `signoff run signoff/snepa.toml` of commit 9ec096f on 8 cores, whose design files, benches and measurement code are those of this tree. No layout is drawn yet, so every transistor figure is a schematic figure, including the rows that name the extracted stage-1 core. Each figure is the worst of its corner, and a row that names fewer corners shows only those.
+The table below gives every row of the specification with its figure at each corner. It is written by `tclsh tcl/results_table.tcl signoff/snepa.limits.toml build/signoff/snepa/spec/values.csv` from the whole `signoff run signoff/snepa.toml` that `.ci/run` made in a clean clone of commit e708d23 on 8 cores, whose design files, benches and measurement code are those of this tree (a run of commit 9ec096f gave the same figures). No layout is drawn yet, so every transistor figure is a schematic figure, including the rows that name the extracted stage-1 core. Each figure is the worst of its corner, and a row that names fewer corners shows only those.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The table below gives every row of the specification with its figure at each cor
 | hold_slack_fast | at least 0 ns |  |  |  | logic, flow | not built, pending |
 | route_violations | at most 0 violations |  |  |  | logic, flow | not built, pending |
 
-Every transistor row of the specification is met at tt, ss and ff on the schematic. That run ended SIGNOFF FAIL, because its pending list did not yet hold the five project rows below and still held two stretch rows, which the command refuses there. The list was corrected after it, and the run of `.ci/run` in a clean clone of the final commit ends SIGNOFF OPEN. Total power counts VDD, VREFP, VREFN and VCM. The DEC runs through d_cosim and draws nothing in ngspice, so its power is not in the figure yet. The model, logic and flow rows have no bench yet and stand in `signoff/pending`, and so does the stretch row pd_current, which is printed and gates nothing.
+Every transistor row of the specification is met at tt, ss and ff on the schematic. The run ended SIGNOFF OPEN: everything that failed stands in `signoff/pending`. Total power counts VDD, VREFP, VREFN and VCM. The DEC runs through d_cosim and draws nothing in ngspice, so its power is not in the figure yet. The model, logic and flow rows have no bench yet and stand in `signoff/pending`, and so does the stretch row pd_current, which is printed and gates nothing.
 
 The project's own rows (boost rail and switch resistance, stress, clock order and skew, comparator trip points over common mode, stability operating point and feedback ratio, cmref servo margin, residue decisions and path lag, wake-up codes, power-down codes and reference current, and the fixed-seed mismatch set) are all met at every corner in the same run, except the five below, which stand in `signoff/pending` with their measured causes.
 

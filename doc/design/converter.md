@@ -45,7 +45,7 @@ The failures met at the converter level are listed below with their cause and fi
 
 ## 4 Results
 
-The converter figures below come from one whole `signoff run signoff/snepa.toml` of commit 9ec096f, on the schematic.
+The converter figures below come from the whole `signoff run signoff/snepa.toml` that `.ci/run` made in a clean clone of commit e708d23, on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -101,7 +101,7 @@ The opamp draws 1.03 mA from VDD at tt, including the 20 uA taken through IBIAS 
 
 ## 5 Measured figures
 
-The figures below are from the schematic, from one whole `signoff run signoff/snepa.toml` of commit 9ec096f. The NMOS switch gates sit at 2.1 V in the stability bench and at the boost cell's VB in the residue bench.
+The figures below are from the schematic, from the whole `signoff run signoff/snepa.toml` that `.ci/run` made in a clean clone of commit e708d23. The NMOS switch gates sit at 2.1 V in the stability bench and at the boost cell's VB in the residue bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
