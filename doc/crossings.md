@@ -66,7 +66,7 @@ The table gives the main figures of each run and the rows missed there. A row th
 
 The misses below are open and stand in signoff/pending.
 
-- Residue at ff_low_hot (0.77 % on both paths) and at ss_hot (0.52 % on path B). The stability bench at the same crossings reads a loaded DC gain of 45.1 dB and 51.7 dB, against 62.9 dB at tt. With a feedback factor of 0.33, A beta is about 60 at ff_low_hot, which leaves 1.7 % of gain error on a 0.58 V residue (0.8 % of full scale), so the miss is the static error of the opamp at heat and low supply. Which device leaves saturation there has not been traced yet.
+- Residue at ff_low_hot (0.77 % on both paths) and at ss_hot (0.52 % on path B). The stability bench at the same crossings reads a loaded DC gain of 45.1 dB and 51.7 dB, against 62.9 dB at tt. With a feedback factor of 0.33, A beta is about 60 at ff_low_hot, which by itself would leave 1.7 % of gain error on a 0.58 V residue (0.8 % of full scale), close to the 0.77 % measured. This points at the opamp's static error at heat and low supply, but no run has separated the static error from settling there, and which device leaves saturation has not been traced.
 - Residue at ss_rc_low, path A 0.504 %. The worst sample is in the sine segment. Not traced.
 - trip_common_mode at ss_high_cold: 32.5 mV on the top flash threshold with the signal CM at 0.825 V.
 - boost_stress at ff_cold, ss_high_cold and ff_rc_high: the same rail overshoot of thin-oxide logic nodes with VDD at 1.98 V that sets the row at ff (doc/design/boost.md).

@@ -259,5 +259,5 @@ With the NMOS gates at 2.1 V the same opamp gives 74.0 degrees on paths A and B 
 
 ## 11 Open items
 
-- The loaded DC gain is 62.9 dB at tt and 56.8 dB at ff with the bias cell's current (30.6 uA at ff), below the 64 dB budget, so A beta is about 240 at ff. The static part of the residue error at ff is about 2.5 mV.
+- The loaded DC gain is 62.9 dB at tt and 56.8 dB at ff with the bias cell's current (30.6 uA at ff), below the 64 dB budget, so A beta is about 240 at ff. By that A beta the static part of the residue error at ff would be about 2.5 mV, an estimate that no run has separated from the rest of the residue error.
 - The residue bench steps at up to 50 ps. Its figures differ from runs at smaller steps by a fraction of a millivolt, which has not been measured again.
