@@ -5,24 +5,24 @@ V {}
 S {}
 E {}
 T {comparator.sch  -  four-input StrongARM with SR latch} -400 -520 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -1300 0 0 {name=MI1 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -1300 0 0 {name=MI1 L=0.3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -1330 0 0 {name=l201 lab=X}
 C {lab_pin.sym} 20 -1270 0 0 {name=l202 lab=S1}
 C {lab_pin.sym} -20 -1300 0 0 {name=l203 lab=INP}
 C {lab_pin.sym} 20 -1300 0 0 {name=l204 lab=VSS}
-T {input device, 1.6 um2, 4.3 mV of Vth spread} 60 -1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -1300 0 0 {name=MI2 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input device, 2.4 um2, L=0.3 for low DIBL, one finger} 60 -1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -1300 0 0 {name=MI2 L=0.3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -1330 0 0 {name=l205 lab=Y}
 C {lab_pin.sym} 380 -1270 0 0 {name=l206 lab=S2}
 C {lab_pin.sym} 340 -1300 0 0 {name=l207 lab=REFP}
 C {lab_pin.sym} 380 -1300 0 0 {name=l208 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -1300 0 0 {name=MI3 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -1300 0 0 {name=MI3 L=0.3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -1330 0 0 {name=l209 lab=X}
 C {lab_pin.sym} 740 -1270 0 0 {name=l210 lab=S3}
 C {lab_pin.sym} 700 -1300 0 0 {name=l211 lab=REFN}
 C {lab_pin.sym} 740 -1300 0 0 {name=l212 lab=VSS}
 T {threshold devices, same size as the signal devices} 780 -1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -1300 0 0 {name=MI4 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -1300 0 0 {name=MI4 L=0.3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 -1330 0 0 {name=l213 lab=Y}
 C {lab_pin.sym} 1100 -1270 0 0 {name=l214 lab=S4}
 C {lab_pin.sym} 1060 -1300 0 0 {name=l215 lab=INN}
@@ -65,11 +65,11 @@ C {lab_pin.sym} 1100 -1070 0 0 {name=l241 lab=K4}
 C {lab_pin.sym} 1100 -1010 0 0 {name=l242 lab=VSS}
 C {lab_pin.sym} 1060 -1040 0 0 {name=l243 lab=CLK}
 C {lab_pin.sym} 1100 -1040 0 0 {name=l244 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -1040 0 0 {name=CNP model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -1040 0 0 {name=CNP model=cap_mim_m3_1 W=1.95 L=1.95 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 -1070 0 0 {name=l245 lab=INP}
 C {lab_pin.sym} 1440 -1010 0 0 {name=l246 lab=CLK}
-T {6 fF, cancels the input charge drawn at the strobe} 1480 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -1040 0 0 {name=CNN model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+T {8.8 fF, cancels the input charge drawn at the strobe} 1480 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -1040 0 0 {name=CNN model=cap_mim_m3_1 W=1.95 L=1.95 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -1070 0 0 {name=l247 lab=INN}
 C {lab_pin.sym} 1800 -1010 0 0 {name=l248 lab=CLK}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -94,23 +94,23 @@ C {lab_pin.sym} 20 230 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 20 290 0 0 {name=l34 lab=B}
 C {lab_pin.sym} -20 260 0 0 {name=l35 lab=A}
 C {lab_pin.sym} 20 260 0 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 230 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 380 290 0 0 {name=l38 lab=A}
 C {lab_pin.sym} 340 260 0 0 {name=l39 lab=CLK}
 C {lab_pin.sym} 380 260 0 0 {name=l40 lab=VDD}
-T {reset, precharge A B X Y within 1 ns} 420 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 260 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset, narrow to keep A B X Y light} 420 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 260 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 230 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 740 290 0 0 {name=l42 lab=B}
 C {lab_pin.sym} 700 260 0 0 {name=l43 lab=CLK}
 C {lab_pin.sym} 740 260 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 260 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 260 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 230 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1100 290 0 0 {name=l46 lab=X}
 C {lab_pin.sym} 1060 260 0 0 {name=l47 lab=CLK}
 C {lab_pin.sym} 1100 260 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 260 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 260 0 0 {name=M12 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 230 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1460 290 0 0 {name=l50 lab=Y}
 C {lab_pin.sym} 1420 260 0 0 {name=l51 lab=CLK}

@@ -37,14 +37,14 @@ The table gives the main figures of each run and the rows missed there. A row th
 | clocks | ss_high_cold | nonoverlap 0.474 ns, skew 1.12 ps, every flag 1 | |
 | clocks | ss_rc_low | nonoverlap 0.995 ns, skew 1.0 ps, every flag 1 | |
 | clocks | ff_rc_high | nonoverlap 0.427 ns, skew 1.25 ps, every flag 1 | |
-| trip | ss_hot | trip_error 1.75 mV, trip_cm_error 11.5 mV, decision 0.602 ns | (decision_typical, tt only) |
-| trip | ff_low_hot | trip_error 1.73 mV, trip_cm_error 10.1 mV, decision 0.428 ns | |
-| trip | ff_cold | trip_error 3.12 mV, trip_cm_error 17.1 mV, decision 0.352 ns | |
-| trip | ss_high_cold | trip_error 3.13 mV, trip_cm_error 32.5 mV, decision 0.523 ns | trip_common_mode |
-| trip | ss_rc_low | trip_error 4.66 mV, trip_cm_error 27.0 mV, decision 0.663 ns | (decision_typical, tt only) |
-| trip | ff_rc_high | trip_error 3.88 mV, trip_cm_error 16.5 mV, decision 0.380 ns | |
+| trip | ss_hot | trip_error 1.75 mV, trip_cm_error 5.95 mV, decision 0.650 ns | (decision_typical, tt only) |
+| trip | ff_low_hot | trip_error 1.73 mV, trip_cm_error 8.73 mV, decision 0.455 ns | |
+| trip | ff_cold | trip_error 3.12 mV, trip_cm_error 21.3 mV, decision 0.361 ns | |
+| trip | ss_high_cold | trip_error 3.13 mV, trip_cm_error 25.5 mV, decision 0.519 ns | (decision_typical, tt only) |
+| trip | ss_rc_low | trip_error 5.95 mV, trip_cm_error 17.1 mV, decision 0.609 ns | (decision_typical, tt only) |
+| trip | ff_rc_high | trip_error 1.72 mV, trip_cm_error 12.3 mV, decision 0.377 ns | |
 | stability | ss_hot | PM A 74.4, small 69.7, CM 106.9, servo 77.5 deg, DC gain 51.7 dB | |
-| stability | ff_low_hot | PM A 72.1, small 66.2, CM 112.1, servo 76.6 deg, DC gain 45.1 dB | |
+| stability | ff_low_hot | PM A 66.4, small 64.5, CM 117.2, servo 76.4 deg, DC gain 57.6 dB | |
 | stability | ff_cold | PM A 71.5, small 65.1, CM 106.9, servo 74.4 deg, DC gain 69.6 dB | |
 | stability | ss_high_cold | PM A 74.8, small 71.1, CM 104.8, servo 76.3 deg, DC gain 72.7 dB | |
 | stability | ss_rc_low | PM A 68.3, small 64.0, CM 105.8, servo 77.1 deg, DC gain 59.7 dB | |
@@ -55,19 +55,20 @@ The table gives the main figures of each run and the rows missed there. A row th
 | boost | ss_high_cold | VB 2.195 V, stress 2.105 V, start 0.015 us, enable 2.11 ns, PM 67.3 deg | boost_stress, dac_enable_delay |
 | boost | ss_rc_low | VB 2.191 to 2.193 V, stress 1.927 V, start 0.060 us, enable 3.47 ns, PM 72.7 deg | dac_enable_delay |
 | boost | ff_rc_high | VB 2.220 to 2.221 V, stress 2.072 V, start 0.027 us, enable 1.86 ns, PM 72.5 deg | boost_stress |
-| residue | ss_hot | settling A 0.356 %, B 0.516 %, lag mismatch 2.3 ps | settling_b |
-| residue | ff_low_hot | settling A 0.766 %, B 0.766 %, lag mismatch 1.5 ps | settling_a, settling_b |
-| residue | ff_cold | settling A 0.191 %, B 0.343 %, lag mismatch 1.2 ps | |
-| residue | ss_high_cold | settling A 0.169 %, B 0.327 %, lag mismatch 1.4 ps | |
-| residue | ss_rc_low | settling A 0.504 %, B 0.281 %, lag mismatch 1.5 ps | settling_a |
-| residue | ff_rc_high | settling A 0.166 %, B 0.309 %, lag mismatch 1.6 ps | |
+| residue | ss_hot | settling A 0.214 %, B 0.373 % | |
+| residue | ff_low_hot | settling A 0.258 %, B 0.449 % | |
+| residue | ff_cold | settling A 0.197 %, B 0.339 % | |
+| residue | ss_high_cold | settling A 0.168 %, B 0.323 % | |
+| residue | ss_rc_low | settling A 0.239 %, B 0.462 % | |
+| residue | ff_rc_high | settling A 0.156 %, B 0.299 % | |
 
 ## 3 Misses and their causes
 
 The misses below are open and stand in signoff/pending.
 
-- Residue at ff_low_hot (0.77 % on both paths) and at ss_hot (0.52 % on path B). The stability bench at the same crossings reads a loaded DC gain of 45.1 dB and 51.7 dB, against 62.9 dB at tt. With a feedback factor of 0.33, A beta is about 60 at ff_low_hot, which by itself would leave 1.7 % of gain error on a 0.58 V residue (0.8 % of full scale), close to the 0.77 % measured. This points at the opamp's static error at heat and low supply, but no run has separated the static error from settling there, and which device leaves saturation has not been traced.
-- Residue at ss_rc_low, path A 0.504 %. The worst sample is in the sine segment. Not traced.
-- trip_common_mode at ss_high_cold: 32.5 mV on the top flash threshold with the signal CM at 0.825 V.
 - boost_stress at ff_cold, ss_high_cold and ff_rc_high: the same rail overshoot of thin-oxide logic nodes with VDD at 1.98 V that sets the row at ff (doc/design/boost.md).
 - dac_enable_delay wherever it is missed at ss or ff: the decision window of the stage opens late (doc/design/stage_logic.md).
+
+## 4 Reruns after the stage-core and comparator changes
+
+The stage cores were resized for offset and for the PMOS cascodes, which sat in the linear region at ff_low_hot (doc/design/mdac.md sections 11, 12 and 13), and the comparator inputs were lengthened (doc/design/comparator.md section 6.2). The residue and trip rows of section 2 and the stability row at ff_low_hot come from the reruns. The residue crossings were run with `tclsh tcl/crossings.tcl 2 residue` on the new stage cores and the previous comparator, whose change does not enter the residue judged against the stage's own decision. The trip crossings were run with `tclsh tcl/crossings.tcl 3 trip` on the final comparator, and the stability row with `signoff sim signoff/snepa.toml stability --corner ff --at vdd=1.62 --samples 0 -j 1` on the final stage cores. The other stability crossings and the startup, clocks and boost crossings were not rerun, because their cells did not change or, for stability, only the ff_low_hot case had missed a budget. Before the changes the residue missed at ff_low_hot (0.77 % on both paths, 45.1 dB of loaded gain), ss_hot (0.52 %) and ss_rc_low (0.504 %), and trip_common_mode at ss_high_cold (32.5 mV). The first comparator mend, with two-finger inputs, moved that miss to ff_low_hot (33.9 mV), so it was not kept.

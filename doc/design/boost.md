@@ -141,12 +141,82 @@ Each attempt below was run with scratch copies of benches/boost.sp under the cor
 
 The stress changes above were measured with `signoff sim signoff/snepa.toml boost --corner ff --samples 0 -j 1 --out build/signoff/boost2_ff` for the final cell: stress_max_v went from 2.106 V to 2.079 V at ff, and boost_power_mw from 2.12 to 1.95 mW at tt and from 2.77 to 2.57 mW at ff. The power figures include the VB current of stage_logic under the new decision pattern.
 
+### 6.1 Sampling skew under mismatch
+
+The row sampled_skew was reproduced with `signoff sim signoff/snepa.toml boost --corner tt --samples 3 -j 2 --out build/signoff/clock_boost_mm`, which gave 5.0 ps without mismatch and 23.2, 9.0 and 8.3 ps for seeds 1 to 3. The delay of every stage from CLK to P1EH and P2EH was then measured at half swing (half of VB on the boosted nodes) over five cycles, in scratch decks built from the run folders of that run (/tmp/clockskew/mkdeck.py, decks /tmp/clockskew/nom/stage.sp and /tmp/clockskew/s1/stage.sp). The drawn threshold shifts of seed 1 were read from the instance listing of an operating point of the same deck (/tmp/clockskew/s1op/op.sp) less that of the nominal deck.
+
+The table below gives, for the third cycle, the change of P1 minus P2 from the nominal run to seed 1 for each stage, named by the node that it drives.
+
+| Stage (node driven) | Devices on the sampling edge | Seed 1 against nominal (ps) |
+|---|---|---|
+| CKB, K, KB | shared by both paths | below 0.2 |
+| E1N | NE1p0, pfet_01v8 2/0.15 | -0.9 |
+| E1 | IE1n, nfet_01v8 1/0.15 | -5.3 |
+| E1A | IEA1p 2/0.15, input edge from IE1n | -5.7 |
+| E1P | IEB1n 1/0.15 | +0.9 |
+| P1EB_1 | IP1EB1p 0.84/0.15 | +0.7 |
+| P1EB_2 | IP1EB2n 1/0.15 | -6.1 |
+| P1EB | IP1EB3p 10/0.15 | -3.0 |
+| X1E | ML1En2 4/0.5 against ML1Ep2 1/0.5 | -0.2 |
+| Y1E | MA1Ep 7/0.5 | -2.5 |
+| P1EH | MH1En 11.2/0.5 | -1.2 |
+
+The clockgen stages after the early NAND gates carry about 20 of the 23 ps, and the boost cell about 4 ps, most of it in the predriver MA1Ep. The cause is the threshold mismatch of the narrow thin NMOS devices. In this kit the nfet_01v8 mismatch term is multiplied by the same width and length factors as the corner shift of delvto, so its sigma is 20 mV at 1/0.15 um and 55 mV at 0.42/0.15 um, against 8.3 mV at 3/0.15 um. The pfet_01v8 and the thick devices carry 5.9, 8.2 and 12 mV um without that factor. Seed 1 drew +52.5 mV on IE2n, +31.0 mV on IP2EB2n and -25.5 mV on IP1EB2n, which match the three largest stage changes. The measured sensitivity of these 35 to 65 ps stages is 0.07 to 0.12 ps/mV, and 0.35 ps/mV for the 245 ps stage at Y1E.
+
+Without mismatch the same stages give 2.6 ps at a maximum step of 20 ps (/tmp/clockskew/nom20/stage.sp) and 4.2 to 5.0 ps at the 150 ps of the bench, so about 2 ps of the nominal figure is interpolation. Of the real 2.6 ps, about 1.8 ps lies in the shared CKB and K stages, whose loads differ with the divider state.
+
+The rail-level complements were measured in the same decks. P1EBR against P2EBR reads 4.3 ps without mismatch, -16.2 ps with seed 1 (P1EH against P2EH -19.2 ps) and +16 ps with seed 2 (P1EH +8 ps). The PMOS half of the switch is therefore as sensitive as the NMOS half, because it shares every clockgen stage and adds the level-down, and its skew was not the smaller one in either seed. Seed 3 was not traced.
+
+The stage trace gives the change of each stage but not the device behind it, so the sensitivity of the P1EH delay to each device was then measured alone. A scratch deck (/tmp/clockskew/sens/mk.py, decks /tmp/clockskew/sens/base_a/sens.sp and base_b/sens.sp) runs the nominal tt deck with PD released at 10 ns and a maximum step of 20 ps, raises the delvto of one device by 10 mV with `alter`, and averages the delay from CLK to P1EH over three cycles. The seed draws of every device were read from operating-point listings at seeds 1 to 3 (/tmp/clockskew/s1op to s3op). A resize keeps the instance order, so each device keeps its normalized draw, and /tmp/clockskew/des/predict.py gives the change of a seed as the sum of sensitivity times sigma times draw over both paths. For the present cells it predicts -23.2, +4.2 and +2.3 ps for seeds 1 to 3, against -23.4 ps from the stage trace of seed 1.
+
+The table below lists the devices whose sensitivity was not zero, for path 1. The skew sigma is that of P1 minus P2, so it is the path figure times 1.41.
+
+| Device | W/L (um) | Sensitivity (ps/mV) | Threshold sigma (mV) | Path sigma (ps) | Seeds 1, 2, 3 (ps) |
+|---|---|---|---|---|---|
+| MA1Ep | 7/0.5 | -0.36 | 6.4 | 2.31 | -2.9, -0.3, +4.5 |
+| IP1EB2n | 1/0.15 | +0.11 | 20.4 | 2.25 | -6.2, -0.5, -3.5 |
+| ML1En2 | 4/0.5 | +0.31 | 5.8 | 1.82 | -0.8, +0.7, -2.8 |
+| IE1n | 1/0.15 | +0.074 | 20.4 | 1.51 | -5.4, -2.1, -1.8 |
+| IP1EB1p | 0.84/0.15 | -0.086 | 16.5 | 1.42 | -2.2, +2.2, +1.4 |
+| IEB1n | 1/0.15 | +0.064 | 20.4 | 1.31 | -0.1, +2.8, +3.4 |
+| MH1En | 11.2/0.5 | +0.25 | 3.5 | 0.86 | +0.2, -0.3, +0.5 |
+| IP1EB3p | 10/0.15 | -0.16 | 4.8 | 0.77 | -1.4, +0.5, +0.6 |
+| ML1Ep2 | 1/0.5 | +0.04 | 17 | 0.68 | -0.3, -0.2, -0.2 |
+| NE1p0 | 2/0.15 | -0.063 | 10.7 | 0.67 | -1.4, +0.4, -0.6 |
+| IEA1p | 2/0.15 | -0.050 | 10.7 | 0.53 | -1.8, +1.2, -0.2 |
+
+Only the device that drives the output edge of a stage counts. The device that turns off (IEA1n, IEB1p, IP1EB1n, the NAND stack, MA1En) and the P1E branch showed no change at 10 mV. The skew sigma of the present cells is therefore about 6.7 ps, and seed 1 is a 3.5 sigma draw. NE1p0 and IE1n set the E1N and E1 edges, which also time the late phase, and they give -6.8 ps of the seed 1 change. Their share of the skew sigma is 2.3 ps, and it stays as long as the NAND gate and IE1 keep their size and load.
+
+Three changes were tried first. Each was run with `signoff sim signoff/snepa.toml boost --corner tt --samples 3 -j 2 --out build/signoff/NAME`, and the table gives the figure without mismatch, then seeds 1 to 3.
+
+| Attempt | NAME | skew_boost_ps | Other figures at tt | Result |
+|---|---|---|---|---|
+| Early-phase chain of clockgen widened three times at L = 0.15 um (IE1, IEA, IEB, IP1E1, IP1EB1, IP1EB2 to n 3 um, NE1p0 to 6 um), IK 6/3 | clock_boost_a1 | 3.4; 9.9, 4.6, 6.3 | enable_delay_ns 2.368, early phase 77 ps earlier, early_late_boost_ns 0.389 | Row met, reverted: the wider NAND load slowed the phase start, so dac_enable_delay got worse, and the sampling instant moved ahead of STROBE and shortened the tracking window |
+| The above, with the NAND stacks at 6 um, IE p at 6 hvt, IK p at 10, NKn1 at 2 um, the early-only stages at L = 0.2 um and MA1Ep at 14/1 | clock_boost_a2 | 1.9; 11.2, 3.7, 5.1 | enable_delay_ns 2.327, early_late_boost_ns 0.126 | Reverted: the sampling edge came 240 ps late (Y1E stage 368 ps), and the longer stages carried the same mismatch |
+| As the second, with the early-only stages at L = 0.25 um and MA1Ep at 14/0.5 | clock_boost_a3 | 1.9; 12.6, 7.2, 4.8 | enable_delay_ns 2.310, early_late_boost_ns 0.306 | Reverted after the corners. At ss (clock_boost_ss, `--samples 0 -j 1`) enable_delay_ns read 3.474 against 3.46 before, dac_gap_ns -0.025 and skew_boost_ps 8.6 against 4.1, and at ff (clock_boost_ff) dac_gap_ns 0.025 against 0.069. The stage decks of the second attempt show K and KB 56 and 21 ps slower at tt under the larger IK and NAND loads, which delays the late phase. The cause of the slower enable at ss was not traced. |
+
+A second round kept KB, the NAND gates, IE1 and the input size of IEA (the load of the early branch on E1) as they are, and widened only the devices found above. The designs were first judged in the sensitivity deck (/tmp/clockskew/des/design.py NAME, then predict.py NAME, with 30 mV steps from design B1 on), which gives the delay from CLK to P1EH at tt (1286.5 ps for the present cells) and the predicted seed changes. The nominal offset of about +2 ps and the interpolation of the bench come on top.
+
+| Design | Changes (both paths) | CLK to P1EH (ps) | Skew sigma (ps) | Seeds 1, 2, 3 (ps) |
+|---|---|---|---|---|
+| A | IEA 2.4/0.6 (p/n), IEB n 3 p 5, IP1E1 p 3, IP1EB1 3/1, IP1EB2 4/4, IP1EB3 20/4, ML1En2 12, MA1Ep 14, MA1En 5 | 972 | 3.7 | -13.3, -0.1, -0.4 |
+| B1 | IEB n 2, IP1EB1 2/0.6, IP1EB2 n 3, IP1EB3 p 14, ML1En2 8, MA1Ep 10 | 1046 | 4.0 | -14.6, +1.3, +0.8 |
+| B2 | IEB n 3 p 4, IP1EB1 3/1, IP1EB2 4/4, IP1EB3 20/4, ML1En2 8, MA1Ep 10 | 1025 | 3.8 | -14.1, +1.7, +0.2 |
+| C1 | B2 in clockgen, ML1En2 8/0.8, MA1Ep 10/0.5 | 1113 | not run | not run |
+| C2 | B2 in clockgen, ML1En2 6/0.5, MA1Ep 10/0.7 | 1169 | not run | not run |
+
+In every design IE1n alone gives -5.3 to -7.3 ps of seed 1, and NE1p0 and IEA1p another -2 to -4.7 ps, so no resize behind E1 brings seed 1 under 10 ps. Doubling ML1En2 also brings the sampling edge 200 ps or more forward, because the X1E fall is slowed by the fight against ML1Ep2, so the boost devices were widened at a longer L.
+
+The design nearest to C2 was then run in the cells: the clockgen devices of B2 with ML1En2 at 6/0.5 um and MA1Ep at 10/0.8 um (`signoff sim signoff/snepa.toml boost --corner tt --samples 3 -j 2 --out build/signoff/clock_boost_a4`). It gave 6.7 ps without mismatch and 14.6, 7.0 and 7.8 ps for seeds 1 to 3. At tt enable_delay_ns read 2.340 (2.342 before) and early_late_boost_ns 0.384 (0.317), but dac_gap_ns fell from 0.1158 to 0.1124, stress_max_v rose from 1.932 to 1.940 V and vb_droop_min_v fell from 2.1394 to 2.1385 V. It was reverted, because it missed the row and made three figures worse at tt. The same cells were then run at ss and ff (`signoff sim signoff/snepa.toml boost --corner ss --samples 0 -j 1 --out build/signoff/clk_boost_ss`, and ff): dac_enable_delay read 3.467 ns at ss (3.465 before) and stress_max_v 2.100 V at ff (2.079 before).
+
+The best figure stays 9.9 ps (first attempt), which cost the DAC enable delay and the tracking window. The cells are as before these attempts, so the row stays missed at 23.2 ps. Meeting it needs the E1 stage itself to be wider (IE1n at 3 um gives 8.3 mV), which loads E1N. A scale of IE1 by about 1.5 slows the NAND stage and speeds the IE1 stage by similar amounts, so the late phase may keep its timing, but that was not run.
+
 ## 7 Open items
 
 - Stress at ff (row boost_stress, 2.079 V against 1.98 V). The largest pair is now the level-down node R11E (and R12E), kicked 0.099 V below VSS by the 20 V/ns fall of the level-shifter node X1E through the gate-drain capacitance of MR1E, at the P1E falling edge. The late-phase R11 and R12 reach 0.067 V below VSS (2.047 V). Slowing the kick needs a slower R1 node, and every such attempt delayed the input PMOS turn-off past the DAC enable or shortened the tracking window.
 - Under the kicks above, every thin-oxide logic node of both cells overshoots its rail by 20 to 47 mV at ff as its driver's input switches (the stage_logic latch nodes LHB_N at 2.025 V, QA at 2.023 V, the NAND and inverter outputs). The clockgen outputs P1, P2, P1B and P2B, which drive thin gates here, overshoot VDD by 31 to 32 mV. The switch PMOS gates on P1BR to P2EBR sit at VDD over a 0 V channel in the release hold, which is exactly 1.98 V at ff, and their edges add up to 10 mV (stress_switch_v 1.989 V). P1BH reaches 2.012 V for the same reason. With VDD at 1.98 V and a 0 V channel, the 1.98 V rule leaves no margin for the edge overshoot of any CMOS driver, so the row is met at ff only if the rule or the ff supply carries such a margin, or if every gate driven from the rail is thick-oxide.
 - Power: 1.95 mW at tt. A scratch run at tt (device currents averaged over 100 ns once settled) gave, for the first version of the cell: pump drivers 0.48 mA and pump recharge 0.33 mA for 0.22 mA delivered into VB, rail complements 0.16 mA, error amplifier 0.09 mA and bias copies about 0.04 mA. The antiphase pump drive gave most of the 0.11 mA saved at tt (scratch runs at ff: 1.344 mA before, 1.247 mA with antiphase drive and the smaller taper). The rail complements and the boosted loads (0.12 mA from VB, twice that from VDD) are the loads themselves. The error amplifier current sets the gate pole of the loop and the start, which has only 10 ns of margin at ss, so it was left alone.
-- Mismatch (row sampled_skew, tt, three fixed seeds, run with the tt command above): skew_boost_ps reads 23.2, 9.0 and 8.3 ps against 10 ps (5.0 ps without mismatch), so the row is missed. The first version of the cell in the same bench gives 5.2 ps without mismatch and 17 ps with the first seed, so the row was missed with the first version too (the seed draws per device, so the two cells do not get identical draws). The 5 ps without mismatch comes with the new decision pattern of the bench, under which the previous cell reads 5.2 ps as well. Which devices set the spread (clockgen or the early-phase channels here) was not measured. The same run gives VB from 2.177 to 2.211 V at the end of a phase (sigma 20 mV), and at ss (the ss command above also ran three samples) one seed left VB at 2.138 V, below its window, so that sample failed every VB figure. Which devices set the regulator offset (the error amplifier pair, its lvt copies or the thick-oxide mirrors of 2 and 4 um into the VPUMP domain) was not traced. Neither spread has been worked on yet.
+- Mismatch (row sampled_skew, 23.2 ps against 10 ps at seed 1). Section 6.1 gives the sensitivity of the sampling edge to each device. Widening the early-only devices behind E1 halves the skew sigma but leaves about 14 ps at seed 1, most of it from IE1n and IE2n, which also time the late phase. The same run gives VB from 2.177 to 2.211 V at the end of a phase (sigma 20 mV), and at ss one seed left VB at 2.138 V, below its window. Which devices set that regulator offset was not traced.
 - The ready delay comes from IB5 charging a capacitor, so it spreads with the bias current: VB is inside its window 0.012 us after the bias has settled at ff and 0.090 us at ss.
 - The boosted P1H and P2H rise about 2.4 ns after P1 and P2 at ss (1.8 ns at ff) because the level-shifter node rises through the 1 um cross-coupled PMOS, so the boosted non-overlap is 1.70 ns at ss against 0.3 ns needed.
 - The rail phases P1 to P2EB drive only the pump input stages and the level shifters here (0.1 pF each in the bench). Any other rail-level user adds to that load.

@@ -166,10 +166,12 @@ The attempts and the failures met are listed below. Runs named /tmp/clock/... we
 | Bench time step 10 ps over a 452 ns record | 113 s of CPU at tt | The default maximum step equals the time step. 50 ps ran in 25 s but moved skew_ps from 1.2 to 4.1 ps through interpolation, so the bench uses 20 ps (skew_ps within 0.2 ps of the 10 ps run) and takes the power-down current before the release instead of after the entry, which shortens the record to 312 ns. |
 | Entry checks with `meas ... when` that could find nothing | `signoff sim` refused every figure ("the measure ton found nothing") | A failed measure invalidates the record, so every `when` is now guarded by a max or min over its window. |
 | Entry check starting at the PD half-VDD time | At ss a STROBE crossing inside the time step that held td was not found | The checks start on the PD sources' PWL corners, which are time points. |
+| Early chain behind E1 widened (IEB n 3 p 4 hvt, IP1EB1 3/1, IP1EB2 4/4 hvt, IP1EB3 20/4), with ML1En2 6/0.5 and MA1Ep 10/0.8 in boost | sampled_skew 14.6, 7.0 and 7.8 ps, boost dac_gap_ns 0.1124 against 0.1158 at tt (run clock_boost_a4) | IE1n and IE2n, which also time the late phase, carry most of seed 1. Reverted, doc/design/boost.md section 6.1 has the sensitivities. |
 
 ## 7 Open items
 
 - The bench loads the phase nets with 0.1 pF of MIM. The real load is the boost cell's inputs, four SA/SB inputs and wire, to be checked once the boost cell is final.
 - With PD held low from the start of a record and no initial condition, the operating point leaves the release flip-flop in a corner-dependent state (EN high at tt and ff, low at ss, where the cell then starts one period later). The divider's Q settles at 0.98 V at ff, which was already the case before. Benches that hold PD low from the start should set EN, SS, SM, Q and RUN with .ic or release PD inside the record.
 - The DAC enables are ready about 1.85 ns after the CLK edge at tt and 2.7 ns at ss, later than the 1 ns and 2.1 ns assumed in the settling budget. These figures were measured with the earlier drivers and 1 pF loads.
+- Sampling skew under mismatch (row sampled_skew, boost bench). doc/design/boost.md section 6.1 gives the sensitivity of the sampling edge to each device. The edge depends only on the device that drives each node: NE1p0, IE1n, IEA1p, IEB1n, IP1EB1p, IP1EB2n and IP1EB3p here. Widening the devices behind E1 (IEB n 3, IP1EB1 3/1, IP1EB2 4/4, IP1EB3 20/4 um) together with the boost predriver gave 14.6 ps at seed 1 (run clock_boost_a4) and was reverted. IE1n and IE2n (1 um, 20.4 mV) remain the largest share, and they time the late phase as well, so the row needs a wider IE1 and IE2 with the late timing checked at every corner. Widening the whole chain three times met the row but loaded KB and the NAND gates, which slowed the phase start and the late phase, so it was reverted too.
 - In the first phase after PD release the enables of the path that amplifies show its power-up latch state, since that path has no decision yet.

@@ -4,9 +4,11 @@
 
 The comparator is a StrongARM latch with four degenerated input devices. MI1 (gate INP) and MI3 (gate REFN) discharge node X, MI2 (gate REFP) and MI4 (gate INN) discharge node Y, so OUTP goes high when INP - INN > REFP - REFN. Each input device has its own source resistor (RS1 to RS4, res_high_po) and its own tail switch (MT1 to MT4) on CLK. The comparator resets while CLK is low (A, B, X and Y pulled to VDD) and evaluates while CLK is high.
 
-The degeneration makes the trip point independent of the signal common mode. Node X collects f(INP) + f(REFN) and node Y collects f(INN) + f(REFP), where f is the current of one degenerated device against its gate voltage. With f linear, X - Y follows (INP - INN) - (REFP - REFN) whatever the common mode of either pair. In the former design the four devices shared one source node and one tail. They then competed for the tail current, and the share of each pair depended on its own overdrive, so a threshold of 300 mV taken at the tap CM of 0.9 V was scaled by the ratio of the two overdrives whenever the signal CM moved (section 6).
+The degeneration makes the trip point largely independent of the signal common mode. Node X collects f(INP) + f(REFN) and node Y collects f(INN) + f(REFP), where f is the current of one degenerated device against its gate voltage. With f linear, X - Y follows (INP - INN) - (REFP - REFN) whatever the common mode of either pair. In the former design the four devices shared one source node and one tail. They then competed for the tail current, and the share of each pair depended on its own overdrive, so a threshold of 300 mV taken at the tap CM of 0.9 V was scaled by the ratio of the two overdrives whenever the signal CM moved (section 6).
 
-CNP and CNN (6 fF each, cap_mim_m3_1) connect INP and INN to CLK. At the strobe the input devices form their channels and their sources fall, which draws charge from the driving node. The rising CLK edge pushes about the same charge back through CNP and CNN. A stage output that drives three such comparators drops by 18 to 35 mV instead of about 75 mV at the strobe, and the trip point seen through that source moves by less than 5 mV at every corner.
+The residual common-mode error comes from the curvature of f near the lowest gate voltage, 0.675 V on an outer flash comparator at 0.825 V CM, where the device is close to its threshold at ss and -40 C. The input devices are 0.3 um long because a shorter channel loses more current on that weak device through DIBL while X and Y fall during the evaluation (section 6.2).
+
+CNP and CNN (8.8 fF each, cap_mim_m3_1) connect INP and INN to CLK. At the strobe the input devices form their channels and their sources fall, which draws charge from the driving node. The rising CLK edge pushes about the same charge back through CNP and CNN. A stage output that drives three such comparators drops by 19 to 38 mV instead of about 75 mV at the strobe, and the trip point seen through that source moves by less than 5 mV at every corner.
 
 A and B are buffered by two equal inverters (IA, IB) before an SR latch of NOR gates, so OUTP and OUTN hold the decision through the reset phase until the next strobe. The inverters give A and B the same load whatever the latch state (section 6).
 
@@ -34,13 +36,13 @@ The comparator sizes and their reasons are given below. Every FET keeps the kit'
 
 | Device | Type | W/L (um) | Reason |
 |---|---|---|---|
-| MI1 to MI4 | nfet_01v8_lvt | 8/0.2 | Input and threshold devices, 1.6 um2 each. The low Vt keeps the lowest gate (0.675 V on a flash comparator at 0.825 V CM) in strong inversion at ss. |
+| MI1 to MI4 | nfet_01v8_lvt | 8/0.3 | Input and threshold devices, 2.4 um2 each. The low Vt keeps the lowest gate (0.675 V on a flash comparator at 0.825 V CM) conducting at ss. The 0.3 um length cuts the DIBL of that device,. |
 | RS1 to RS4 | res_high_po | 1/4 | About 2 kohm of source degeneration per device. A longer resistor gives a straighter f but a slower decision (0.51 ns at 1/6 with 1.5 um switches). |
 | MT1 to MT4 | nfet_01v8 | 2/0.15 | Tail switches, wide enough that their Ron and its mismatch stay small against RS |
-| CNP, CNN | cap_mim_m3_1 | 1.6 x 1.6 | 6.1 fF, the strobe charge of one input device |
+| CNP, CNN | cap_mim_m3_1 | 1.95 x 1.95 | 8.8 fF, the strobe charge of one input device |
 | M5, M6 | nfet_01v8 | 3/0.15 | Cross-coupled NMOS, wide enough to keep their share of the offset small |
 | M7, M8 | pfet_01v8 | 2/0.15 | Cross-coupled PMOS |
-| M9 to M12 | pfet_01v8 | 1/0.15 | Reset of A, B, X and Y within the low half of CLK |
+| M9 to M12 | pfet_01v8 | 0.5/0.15 | Reset of A, B, X and Y within the low half of CLK, narrow to keep the load on those nodes small |
 | IA, IB | inverters | 0.5 and 1 | Equal load on A and B |
 | NP, NN | NOR2 | 0.84 and 2 | SR latch |
 | Cw_outp, Cw_outn | capacitor | 5 fF | Wire load estimate |
@@ -73,33 +75,32 @@ trip_cm_error_mv is the largest trip-point error of all three sets. trip_stage_w
 
 ### 4.2 Figures
 
-The figures at the three corners are given below, from `signoff sim signoff/snepa.toml trip --corner CORNER` with the present cells (the trip bench and cells of signoff/snepa.toml).
+The figures at the three corners are given below, from `signoff sim signoff/snepa.toml trip --corner CORNER --samples 0 -j 1` with the present cells (runs build/signoff/cmp_tt, cmp_ss and cmp_ff).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | trip_error_mv (centred set) | 1.73 | 3.15 | 3.12 |
-| trip_cm_error_mv | 18.5 | 25.6 | 12.3 |
-| trip_slope_mv_per_100mv | 19.6 | 27.1 | 15.9 |
-| trip_source_error_mv | 1.07 | 2.45 | 4.52 |
-| source_cm_dip_mv | 26.6 | 18.4 | 35.4 |
-| decision_ns | 0.467 | 0.627 | 0.355 |
-| kick_mv | 4.43 | 3.57 | 5.56 |
-| comparator_ua | 7.08 | 6.26 | 8.12 |
-| CPU time (min) | 2.55 | 2.56 | 2.54 |
+| trip_cm_error_mv | 12.9 | 18.6 | 15.7 |
+| trip_slope_mv_per_100mv | 14.9 | 19.6 | 17.7 |
+| trip_source_error_mv | 1.73 | 2.43 | 1.72 |
+| source_cm_dip_mv | 29.1 | 19.7 | 39.7 |
+| decision_ns | 0.468 | 0.631 | 0.367 |
+| kick_mv | 6.62 | 5.34 | 8.08 |
+| comparator_ua | 7.63 | 6.79 | 8.65 |
 
-The trip points of each threshold against CM are given below in mV of error, at the low and high CM, at tt.
+The trip points of each threshold against CM are given below in mV of error at tt.
 
 | Threshold | 0.825 V | 0.9 V | 0.975 V |
 |---|---|---|---|
-| +150 mV (sh) | 10.1 | 0.3 | 0.3 |
-| -150 mV (sl) | -9.5 | 0.3 | 1.7 |
-| +300 mV (f2) | 18.5 | -1.1 | -10.9 |
+| +150 mV (sh) | 8.7 | 0.3 | 0.3 |
+| -150 mV (sl) | -6.7 | 0.3 | -1.1 |
+| +300 mV (f2) | 12.9 | -1.1 | -9.5 |
 | 0 (f1) | 0.3 | 0.3 | 0.3 |
-| -300 mV (f0) | -16.5 | 1.7 | 11.5 |
+| -300 mV (f0) | -12.3 | 1.7 | 10.1 |
 
-The error is largest for the outer flash thresholds at low CM, where the lower gate of a flash comparator comes down to 0.675 V and its device loses overdrive. At ss (-40 C) the same case reaches 25.6 mV. The stage outputs hold their CM within about 15 mV, which moves a flash threshold by about 4 mV at ss.
+The error is largest for the outer flash thresholds at low CM, where the lower gate of a flash comparator comes down to 0.675 V and its device loses overdrive. The ramps rise by 1.4 mV per strobe, so every trip figure is known to that step. The stage outputs hold their CM within about 15 mV, which moves a flash threshold by about 4 mV at ss.
 
-At ss the decision takes 0.627 ns, within the 2 ns of the DAC window. The comparator draws about 7 uA at 60 MHz (tt), against 5 uA for the former design.
+The former input devices (8/0.2 um, one finger, with 1 um reset devices and 6.1 fF kickback caps) gave trip_cm_error_mv of 18.5, 25.6 and 12.3 mV, decision_ns of 0.467, 0.627 and 0.355 ns and comparator_ua of 7.08, 6.26 and 8.12 uA at tt, ss and ff (runs build/signoff/comp_trip_tt0, comp_trip_ss0 and comp_trip_ff0). The kick on the stage taps rose from 4.4 to 6.6 mV at tt with the larger gates and stays well inside the centred-set error. The comparator draws 8 % more at tt than before, about 6 uA for the eleven comparators.
 
 ### 4.3 Mismatch
 
@@ -128,7 +129,30 @@ The comparator decides 0.36 to 0.63 ns after CLK at 10 mV overdrive (ff to ss), 
 
 The former comparator (four 6/0.35 um inputs on one source node, one 6 um tail) was measured in a scratch deck at tt with the signoff corner header. With 50 ohm sources the +300 mV threshold moved by +118 mV at 0.825 V CM and by more than -80 mV at 0.975 V, and the +150 mV threshold by +50 and -40 mV. Through the 600 ohm and 50 fF source the top flash comparator had not tripped 150 mV above its threshold at 0.9 V CM, and a stage comparator tripped 51 mV late. Both follow from the shared source: the signal CM changes the signal pair's share of the tail current and so its gain against the threshold pair. The kickback makes it worse, because it lowers the signal CM during the evaluation while the taps, decoupled by 0.8 to 4 pF, stay put.
 
-### 6.2 Attempts
+### 6.2 Common-mode error at ss, 1.98 V
+
+With 8/0.2 um inputs the row trip_common_mode read 32.5 mV at ss with VDD at 1.98 V and -40 C (run build/signoff/comp_trip_shc), on the +300 mV comparator at 0.825 V CM, and -22.1 mV on the same threshold at 0.975 V CM. At ss and 1.62 V the same two points read 25.6 and -15.0 mV. The error was taken apart with scratch copies of the sign-off deck under /tmp/comp, each with its own run.sp and cells.spice and the corner header of `signoff sim`. A copy at ss (/tmp/comp/b_ss_ref) reproduced the sign-off figures exactly. Four parts were measured.
+
+The first part is the curvature of one degenerated branch (input device, RS and a tail switch held on), swept in a DC deck at the same corner (/tmp/comp/dc_shc.sp). Its currents are given below for the drain at VDD and 1.1 V below it.
+
+| Gate (V) | 0.675 | 0.75 | 0.9 | 1.05 | 1.125 |
+|---|---|---|---|---|---|
+| Drain at 1.98 V (uA) | 16.9 | 33.7 | 75.1 | 121.1 | 144.9 |
+| Drain at 0.88 V (uA) | 12.2 | 27.6 | 67.4 | 112.3 | 135.7 |
+
+The slope rises from 224 uA/V at the lowest gates to 317 uA/V at the highest, because the device at 0.675 V is only just above its threshold at -40 C and RS cannot straighten it there. Solving f(INP) + f(REFN) = f(REFP) + f(INN) with these currents predicts +26.1 and -13.5 mV at the two CMs. The prediction is the same at 1.62 V (+27.2 and -13.5 mV), so the curvature sets the size of the error but not its growth with VDD. With low resistors it rises to +29.0 mV, which is the ss_rc_low crossing.
+
+The second part is DIBL while X and Y fall. X and Y drop from VDD to about 0.6 V before A and B regenerate, about 250 ps after the strobe at this corner. The weak branch then loses 28 % of its current and the strong one 6 %, and the prediction with the drain 1.1 V below VDD becomes +32.5 mV.
+
+The third part is the strobe transient. During reset each source charges to about its gate voltage less Vt (0.48, 0.54, 0.28 and 0.19 V on MI1 to MI4 of the +300 mV comparator at 0.825 V CM). After the strobe the strong devices settle within 50 ps while the weak ones lag (4 and 16 uA at +50 ps against 10 and 25 uA settled), so Y runs 24 mV ahead of X before the settled currents take over (/tmp/comp/w_shc_tr100). This lag grows with the CLK swing. With CLK held at 1.62 V and VDD at 1.98 V the two points read 28.3 and -15.1 mV (/tmp/comp/b_shc_clk162), close to the ss figures. With a 200 ps CLK edge in a scratch copy, Y stayed within 3.4 mV of X and the points read 22.7 and -13.7 mV (/tmp/comp/b_shc_tr200). With a 50 ps edge they read 29.7 and -19.3 mV, so the figure does not follow the edge rate monotonically.
+
+The fourth part is the kick on the CM-set taps, which offsets some of the error. With ideal sources in place of that ladder the two points read 39.5 and -17.9 mV at 1.98 V and 29.8 and -10.8 mV at 1.62 V (/tmp/comp/b_shc_idealU, b_ss_idealU). U2 and U6 each carry four comparators in the CM set, against one on T2 and T6 in the converter, so the flash comparators of the converter get less of this help than the bench shows.
+
+The mend lengthens the input devices to 0.3 um at the same 8 um width, which cuts the DIBL of the weak branch. The DC prediction with the drain 0.8 V below VDD falls from 30.5 to 27.0 mV. The gate area rises from 1.6 to 2.4 um2, so CNP and CNN were enlarged from 6.1 to 8.8 fF to return the larger channel charge. M9 to M12 were narrowed to 0.5 um, which lowered the current at tt by 2 % in a scratch pair (/tmp/comp/b_tt_rg6r5 against b_tt_rg6).
+
+The inputs were first drawn with two fingers, to halve the drain area on X and Y. That version read 26.9 mV at ss, 1.98 V, -40 C (run build/signoff/comp_trip_shc1), but 33.9 mV at ff, 1.62 V, 85 C, on the +300 mV comparator at 0.975 V CM, where the single-finger 8/0.2 um inputs had read 10.1 mV. Scratch copies of that crossing run (/tmp/lead/cmp) changed one part back at a time: 1 um reset devices gave 18.5 mV, 6.1 fF kickback caps 29.1 mV and one finger 8.7 mV. The single finger was kept, with the narrow reset devices and the 8.8 fF caps. It gives 25.5 mV at ss, 1.98 V, -40 C (run build/signoff/cmp_shc) and a decision of 0.468 ns at tt.
+
+### 6.3 Attempts
 
 The attempts and the failures met are listed below. The scratch runs used single comparators with 50 ohm sources at 0.825, 0.9 and 0.975 V CM, ideal taps through 50 ohm and 0.8 pF, and the corner header and start-up file of `signoff sim`. The errors given are those of the +300 mV threshold at 0.825 and 0.975 V CM unless stated.
 
@@ -153,11 +177,13 @@ The attempts and the failures met are listed below. The scratch runs used single
 | Same with 8/0.2 um inputs, 1.5 um switches | Offset 11.2 mV, decision 0.509 ns at tt | Larger inputs brought the offset under 15 mV, but the decision was too slow |
 | Same with RS 1/4 um and 2 um switches (kept) | Decision 0.447 ns, +16 and -5 mV at tt (scratch) | Less degeneration, faster decision |
 | Kickback with 0, 2.5 and 5 fF from each input to CLK (6/0.15 um inputs, 600 ohm and 50 fF source) | CM dip of 72 mV. With 2.5 fF, 36 mV after a 58 mV rise while CLK rises, with 5 fF a 106 mV rise | The charge drawn at the strobe and the charge pushed by CLK nearly cancel, but the CLK edge leads the channel formation by about 50 ps. The trip error through the source went from +27 mV (none) to +12 (3 fF) and +8 mV (4.5 fF). With the 8/0.2 um inputs the caps are 6 fF. |
+| Input devices 8/0.3 um in two fingers, 8.8 fF caps, 0.5 um reset devices | 26.9 mV at ss, 1.98 V, -40 C, but 33.9 mV at ff, 1.62 V, 85 C (0.975 V CM) | The two-finger device loses the high-CM balance at the fast low-supply crossing. Not kept. |
+| Same with 1 um reset devices, then 6.1 fF caps, then one finger (scratch, ff, 1.62 V, 85 C) | 18.5, 29.1 and 8.7 mV | The single finger was kept (section 6.2). |
 
 ## 7 Open items
 
-- The outer flash thresholds at 0.825 V CM are 25.6 mV off at ss, within 30 mV but with little margin. The lower gate of those comparators sits at 0.675 V, where the nfet_01v8_lvt loses its overdrive at -40 C.
+- The outer flash thresholds at 0.825 V CM are 18.6 mV off at ss and 25.5 mV at ss with 1.98 V (doc/crossings.md). The lower gate of those comparators sits at 0.675 V, where the nfet_01v8_lvt loses its overdrive at -40 C.
 - The source set stands for the stage-4 output with 600 ohm and 50 fF. It reproduces the R4 dip of the former design but is not the opamp itself. The charge that CNP and CNN return depends on the STROBE edge, which comes from the clockgen taper in the converter and from a 100 ps edge in the bench. The converter ramp meets the INL row at tt, but its r4_cm_dip_mv of 130 mV mixes the kickback with the stage-4 phase change, so the kickback in the converter has not been separated.
-- The decision time at tt (0.467 ns) leaves 7 % of margin on 0.5 ns. A shorter RS buys speed at the cost of common-mode error (section 6.2).
+- The decision time at tt (0.468 ns) leaves 6 % of margin on 0.5 ns. A shorter RS buys speed at the cost of common-mode error (section 6.2).
 - The offset sigma (14.4 mV stage, 14.2 mV flash, eight samples at tt) leaves little margin on 15 mV. RS at 2/8 um keeps the resistance and halves its mismatch. It has not been tried. The offset is known at tt only.
 - The CLK input now loads STROBE with about 30 fF per comparator (8 um of tail switches, 4 um of reset PMOS, 12 fF of CNP and CNN) against about 15 fF before, so eleven comparators and the wire come to about 0.37 pF. The clockgen STROBE driver was sized for 0.3 pF and has not been rerun with this load.

@@ -39,31 +39,31 @@ Every NMOS gate of a transmission gate is driven to VB (2.1 to 2.3 V) by the boo
 
 ## 3 Device sizes
 
-The opamp devices of mdac are listed below. mdac_small has half the width of every device from M1 to M17 and half of Cc. The bias devices MB1 to MB11, the servo MC1 to MC5 and CRC are the same in both cells, and mdac_small has four output units per device instead of eight. Every length and width is in um.
+The opamp devices of mdac are listed below. mdac_small has half the width of every device from M1 to M17, half of Cc and a longer nulling resistor. The bias devices MB1 to MB11, the servo MC1 to MC5 and CRC are the same in both cells, and mdac_small has four output units per device instead of eight. Every length and width is in um.
 
 | Device | Type | W / L | Current at tt | Reason |
 |---|---|---|---|---|
-| MB1 | pfet_01v8_lvt | 3 / 0.5 | 20 uA | IBIAS diode, the reference of every PMOS source |
-| MB2, MB4 | pfet_01v8_lvt | 3 / 0.5 | 20 uA | Mirrors feeding the NMOS bias and the NMOS cascode bias |
+| MB1 | pfet_01v8_lvt | 12 / 1 | 20 uA | IBIAS diode, the reference of every PMOS source, same L as M4 |
+| MB2, MB4 | pfet_01v8_lvt | 12 / 1 | 20 uA | Mirrors feeding the NMOS bias and the NMOS cascode bias |
 | MB3 | nfet_01v8 | 4 / 0.5 | 20 uA | NMOS bias diode |
 | MB5 | nfet_01v8 | 0.42 / 1 | 20 uA | NMOS cascode bias, low density diode gives Vth plus about 2 Vov |
 | MB6 | nfet_01v8 | 4 / 0.5 | 20 uA | Pull-down for the PMOS cascode bias |
-| MB7 | pfet_01v8_lvt | 0.42 / 0.5 | 20 uA | PMOS cascode bias, puts the folding node 0.6 V below VDD |
+| MB7 | pfet_01v8_lvt | 1.5 / 0.5 | 20 uA | PMOS cascode bias, splits the room between M4 and M6 (section 12) |
 | MB8, MB10 | nfet_01v8 | 1.75 / 0.3 | 40 uA each | One output unit per side, gates on s1p and s1n |
 | MB9, MB11 | pfet_01v8_lvt | 3 / 0.35 | 40 uA each | Two load units, gates on cmref |
 | MC1, MC2 | nfet_01v8_lvt | 2 / 1 | 2.5 uA | Servo OTA pair, compares repd with VCM |
 | MC3, MC4 | pfet_01v8_lvt | 1 / 1 | 2.5 uA | Servo OTA mirror, output on cmref |
 | MC5 | nfet_01v8 | 1 / 0.5 | 5 uA | Servo OTA tail from nbias |
-| M1, M2 | nfet_01v8_lvt | 8 / 0.3 | 81 uA | Input pair, gm/Id about 15 at ss so that GBW and slew rate both fit |
+| M1, M2 | nfet_01v8_lvt | 16 / 0.45 | 79 uA | Input pair, gm/Id about 15 at ss so that GBW and slew rate both fit, area for offset (section 11) |
 | M3 | nfet_01v8 | 32 / 0.5 | 162 uA | Tail, 8 x IBIAS, wide so that it stays saturated on 0.2 V |
-| M4, M5 | pfet_01v8_lvt | 26.4 / 0.5 | 162 uA | Folding current sources, 8.8 x IBIAS, so each cascode keeps 0.6 of the tail current |
-| M6, M7 | pfet_01v8_lvt | 15 / 0.35 | 81 uA | PMOS cascodes |
+| M4, M5 | pfet_01v8_lvt | 105.6 / 1 | 168 uA | Folding current sources, 8.8 x IBIAS, so each cascode keeps 0.6 of the tail current. Long for matching, wide for a low saturation voltage |
+| M6, M7 | pfet_01v8_lvt | 40 / 0.35 | 90 uA | PMOS cascodes, wide so that they stay saturated at 1.62 V and 85 C |
 | M8, M9 | nfet_01v8 | 6 / 0.3 | 81 uA | NMOS cascodes |
-| M10 to M13 | nfet_01v8 | 2.8 / 0.3 | 40 uA | Split sinks that hold the first-stage CM |
+| M10 to M13 | nfet_01v8 | 4.9 / 0.9 | 45 uA | Split sinks that hold the first-stage CM. Long for matching, W set so that s1p and s1n stay near 0.85 V at tt |
 | M14, M15 | nfet_01v8 | 8 x 1.75 / 0.3 | 326 uA | Output devices, eight replica units each (four in mdac_small) |
 | M16, M17 | pfet_01v8_lvt | 8 x 3 / 0.35 | 326 uA | Output loads, gate on the CMFB node, eight replica units each (four in mdac_small) |
-| RZP, RZN | res_high_po | 1 / 3 | | Nulling resistor, moves the right-half-plane zero past crossover |
-| CCP, CCN | cap_mim_m3_1 | 11.2 / 11.2 | | Miller capacitor, 250 fF |
+| RZP, RZN | res_high_po | 1 / 3 (1 / 8 in mdac_small) | | Nulling resistor, moves the right-half-plane zero past crossover. mdac_small needs more than twice the resistance of mdac (section 13). |
+| CCP, CCN | cap_mim_m3_1 | 12.25 / 12.25 | | Miller capacitor, 300 fF (150 fF in mdac_small, 8.66 / 8.66) |
 | CRC | cap_mim_m3_1 | 16 / 16 | | Servo Miller capacitor, 0.5 pF |
 
 The capacitors and switches of one side of one path are listed below. Both sides of both paths are identical.
@@ -257,7 +257,264 @@ The input switch sees 0.6 to 1.2 V per side. With 6 / 12 um its Ron C against 10
 
 With the NMOS gates at 2.1 V the same opamp gives 74.0 degrees on paths A and B and 71.2 degrees for mdac_small at ss in the stability bench (`signoff sim signoff/snepa.toml stability --corner ss`), against -25.1 and -43.6 degrees with rail drive. The earlier reading at ss was no margin at any crossover, because the loop gain where abs(A) = 2 was 0.1. The open item that blamed the tail device was wrong: the tail is saturated at ss (0.15 V against a saturation voltage of 0.10 V).
 
-## 11 Open items
+## 11 Offset under mismatch
 
-- The loaded DC gain is 62.9 dB at tt and 56.8 dB at ff with the bias cell's current (30.6 uA at ff), below the 64 dB budget, so A beta is about 240 at ff. By that A beta the static part of the residue error at ff would be about 2.5 mV, an estimate that no run has separated from the rest of the residue error.
+### 11.1 Failure
+
+The rows sampled_settling_a and sampled_settling_b read 1.59, 0.43 and 1.51 % (path A) and 1.88, 0.76 and 1.69 % (path B) for seeds 1 to 3 at tt (`signoff sim signoff/snepa.toml residue --corner tt --samples 3 -j 2 --out build/signoff/mdac_res_mm`). In each seed every residue of both paths was off by about the same amount, so the error was a static offset of the opamp.
+
+### 11.2 Cause
+
+The offset was measured with a DC copy of the seed's own residue deck (/tmp/mdac_dbg/dc), in which stage 1 is held in unity-gain feedback (OUTP on sump, OUTN on sumn) and an ideal source sets cmfb. Only sources were added, so every transistor draws the same vth0 shift as in the bench. The output of that deck is the input-referred offset, and each device group was then given a zero shift (`alter` of delvto) to read its share. The table below gives the shares in mV at the summing nodes. The residue error is about 2.1 times the offset.
+
+| Seed | Offset | Input pair M1, M2 | Fold sources M4, M5 | PMOS cascodes M6, M7 | NMOS cascodes M8, M9 | Sinks M10 to M13 | Rest of the cell |
+|---|---|---|---|---|---|---|---|
+| 1 | -6.52 | +1.73 | +0.08 | -0.71 | +0.20 | -7.85 | 0.03 |
+| 2 | -1.43 | -4.62 | +0.25 | -0.21 | 0.00 | +3.12 | 0.03 |
+| 3 | -6.12 | +1.89 | -4.58 | -0.18 | -0.01 | -3.25 | -0.02 |
+
+The output stage, the CMFB, the servo and the switches together give less than 0.05 mV. The split sinks were the largest part. Each had 0.84 um2 of gate (3.7 mV sigma of vth0) and together they had 0.82 times the transconductance of the input device on their side. The fold sources (13.2 um2, about the gm of the input device) and the pair itself (2.4 um2) followed. With those sizes the offset has a sigma of about 7 mV, or 15 mV at the residue.
+
+### 11.3 Fix
+
+Every device that sets the offset was given more area. The sinks are now 4.9 / 0.9 um, so their gate voltage, which is also the gate voltage of the output devices, stays near 0.85 V at tt. The fold sources are 105.6 / 1 um with MB1, MB2 and MB4 at 12 / 1 um, so the mirror ratio of 8.8 is kept at equal length. The input pair is 16 / 0.45 um. The larger fold sources add capacitance to the folding nodes, and the phase margin of mdac_small fell below 55 degrees, so Cc was raised from 250 fF to 300 fF (150 fF in mdac_small), which puts the crossover back near its earlier 232 MHz at tt.
+
+### 11.4 Attempts
+
+The attempts below were scratch runs under /tmp/mdac_dbg with `ngspice -b` unless a sign-off command is given. Offsets are from the DC copy of the residue deck for seeds 1, 2 and 3, in mV at the summing nodes.
+
+| Attempt | Offset, seeds 1 / 2 / 3 (mV) | Other result | Command or deck |
+|---|---|---|---|
+| Cell as it was | -6.52 / -1.43 / -6.12 | Residue 1.59 / 0.43 / 1.51 % (A), 1.88 / 0.76 / 1.69 % (B) | `signoff sim signoff/snepa.toml residue --corner tt --samples 3 -j 2 --out build/signoff/mdac_res_mm` |
+| Sinks 8.4 / 0.9 | -1.15 / -3.65 / -3.82 | s1p at 0.790 V, output current falls | /tmp/mdac_dbg/sz/sink3 |
+| Fold sources 52.8 / 1 with MB1 at 3 / 0.5 | -4.64 / -2.30 / -2.80 | Mirror ratio lost, fold current 128 uA | /tmp/mdac_dbg/sz/fold2 |
+| Input pair 16 / 0.6 | -7.22 / 0.85 / -7.02 | | /tmp/mdac_dbg/sz/pair2 |
+| Attempt 1: sizes of section 3 with Cc 250 fF | -1.40 / -1.91 / -1.86 | Phase margin 60.5 (A) and 54.5 (small) at tt, 57.1 and 52.5 at ss, 58.9 and 52.5 at ff | /tmp/mdac_dbg/sz/a5, `signoff sim signoff/snepa.toml stability --corner tt --samples 0 -j 1 --out build/signoff/mdac_a1_stab_tt` (and ss, ff) |
+| Fold sources 52.8 / 0.5 with MB1 at 6 / 0.5 | | Phase margin 56.5 at tt | /tmp/mdac_dbg/pm/v_fold2 |
+| Fold sources 74 / 0.7 with MB1 at 8.4 / 0.7 | | Phase margin 59.9 at tt | /tmp/mdac_dbg/pm/v_fold3 |
+| Attempt 2: attempt 1 with Cc 300 fF | -1.40 / -1.91 / -1.86 | Phase margin 67.4 at tt, crossover 232 MHz | /tmp/mdac_dbg/pm/cc300 |
+| Attempt 2 in the residue bench (kept) | | Residue 0.52 / 0.59 / 0.60 % (A), 0.72 / 0.90 / 0.80 % (B), nominal 0.195 % and 0.366 % | `signoff sim signoff/snepa.toml residue --corner tt --samples 3 -j 2 --out build/signoff/mdac_a2_res_mm` |
+
+### 11.5 Remaining error
+
+The rows are still missed. The DC copy of the residue deck gives offsets of -1.40, -1.91 and -1.86 mV for seeds 1 to 3 with the kept sizes, and the shares listed below (mV, /tmp/mdac_dbg/sz/a5).
+
+| Seed | Input pair | Fold sources | PMOS cascodes | Sinks |
+|---|---|---|---|---|
+| 1 | +1.01 | +0.03 | -0.57 | -1.97 |
+| 2 | -2.68 | +0.11 | -0.15 | +0.80 |
+| 3 | +1.10 | -2.01 | -0.13 | -0.81 |
+
+No single group dominates any more. The nominal path B error of 0.366 % leaves only about 1.6 mV of residue, or 0.8 mV of offset, within the 0.5 % limit, which would need about four times the present area on the pair, the fold sources and the sinks. That area adds capacitance on the summing nodes, the folding nodes and s1p and s1n, so a further step would need more Cc and a slower stage, or an offset cancellation that this opamp, which is never reset, does not have.
+
+## 12 Gain at the low-supply fast crossing
+
+### 12.1 Failure
+
+At ff, 1.62 V and 85 C the loaded DC gain was 45.1 dB and both residue rows read 0.766 % (`--corner ff --at vdd=1.62`, runs build/signoff/mdac_stab_fflh and build/signoff/mdac_res_fflh).
+
+### 12.2 Cause
+
+The operating point of the stability bench at that crossing (scratch copy /tmp/mdac_dbg/stab_fflh) put the PMOS cascodes M6 and M7 in the linear region. They had 0.17 V across them against a saturation voltage near 0.47 V, and their output conductance (0.59 mS) exceeded their transconductance (0.39 mS), so the first stage lost its cascode. The room between VDD and the first-stage outputs is 1.62 V minus about 0.87 V. MB7 placed the folding node 0.56 V below VDD, while M4 needed only 0.43 V, and the narrow M6 itself needed a large overdrive at the fast corner's 1.4 times larger bias current.
+
+### 12.3 Fix
+
+M6 and M7 were widened to 40 / 0.35 um, which lowers both their saturation voltage and their gate voltage, and the wider fold sources of section 11 lower the saturation voltage of M4 to 0.31 V at that crossing. MB7 was widened to 1.5 / 0.5 um, which raises pcas so that the folding node sits about 0.43 V below VDD there and M6 gets about 0.30 V. The operating points of the three scratch corners after the change are listed below (attempt 1 sizes, which are also the kept sizes, from /tmp/mdac_dbg/sz/a5_stab_*).
+
+| Corner | M4 Vds / Vdsat (V) | M6 Vds / Vdsat (V) | M6 gm / gds | s1p (V) |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.37 / 0.23 | 0.58 / 0.15 | 12.3 | 0.851 |
+| ss, 1.62 V, -40 C | 0.27 / 0.16 | 0.51 / 0.10 | 13.0 | 0.842 |
+| ff, 1.62 V, 85 C | 0.43 / 0.31 | 0.30 / 0.25 | 4.7 | 0.886 |
+
+### 12.4 Attempts
+
+The attempts below used the ff, 1.62 V, 85 C operating point of the stability bench in scratch copies, and the sign-off bench where a command is given.
+
+| Attempt | M6 Vds (V) | M6 gm / gds | Loaded DC gain (dB) | Command or deck |
+|---|---|---|---|---|
+| Cell as it was | 0.17 | 0.66 | 45.1 | `signoff sim signoff/snepa.toml stability --corner ff --at vdd=1.62 --samples 0 -j 1 --out build/signoff/mdac_stab_fflh` |
+| M6 30 / 0.35, fold sources 79.2 / 1, sinks 5 / 0.9 | 0.10 | 0.37 | | /tmp/mdac_dbg/sz/a1_stab |
+| Same with MB7 at 0.65 / 0.5, sinks 4.6 / 0.5 | 0.19 | 1.3 | | /tmp/mdac_dbg/sz/a2_stab_fflh |
+| Fold sources 105.6 / 1, MB7 at 1.0 / 0.5, sinks 4.2 / 0.5 | 0.26 | 2.7 | | /tmp/mdac_dbg/sz/a3_stab_fflh |
+| M6 40 / 0.35, MB7 at 1.2 / 0.5 | 0.28 | 4.0 | | /tmp/mdac_dbg/sz/a4a_stab_fflh |
+| Attempt 1 sizes, MB7 at 1.5 / 0.5, sinks 4.9 / 0.9 (kept, with Cc 300 fF) | 0.30 | 4.7 | 57.6, residue 0.258 % (A) and 0.449 % (B) | `signoff sim signoff/snepa.toml stability --corner ff --at vdd=1.62 --samples 0 -j 1 --out build/signoff/mdac_a1_stab_fflh` |
+
+### 12.5 Figures after the change
+
+The kept cell (attempt 2 of section 11) was run in the sign-off benches listed below. Each run folder is under build/signoff.
+
+| Figure | tt | ss | ff | ff, 1.62 V, 85 C |
+|---|---|---|---|---|
+| Phase margin A and B (deg) | 67.4 | 63.3 | 66.3 | 66.4 |
+| Phase margin mdac_small (deg) | 61.2 | 58.4 | 59.7 | 60.3 |
+| Frequency of abs(A) = 2 (MHz) | 232 | 157 | 317 | 274 |
+| Loaded DC gain (dB) | 70.2 | 70.3 | 67.8 | 57.6 |
+| CM loop and servo phase margin (deg) | 109.3, 75.5 | 107.6, 75.5 | 110.4, 76.0 | 117.2, 76.4 |
+| Stage-1 residue error A, B (% FS) | 0.195, 0.366 | 0.380, 0.211 | 0.180, 0.371 | 0.258, 0.449 |
+| Run folders | mdac_a2_stab_tt, mdac_a2_res_mm | mdac_a2_stab_ss, mdac_a2_res_ss | mdac_a2_stab_ff, mdac_a2_res_ff | mdac_a2_stab_fflh, mdac_a2_res_fflh |
+
+mdac_small was below the 60 degree plan budget at ss and ff (58.4 and 59.7 degrees) and above the 55 degree limit, which section 13 mends. Path B at the low-supply fast crossing (0.449 %) is within the limit but above the 0.3 % budget (section 14).
+
+## 13 Phase margin of mdac_small
+
+### 13.1 Failure
+
+After the resizing of section 11 the phase margin of mdac_small was 61.2, 58.4 and 59.7 degrees at tt, ss and ff (runs mdac_a2_stab_tt, mdac_a2_stab_ss and mdac_a2_stab_ff), below the plan's 60 degree budget, while mdac kept 63.3 degrees or more.
+
+### 13.2 Cause
+
+A scratch copy of the stability deck at ss (/tmp/mdac_w2/ana_ss) printed the phase of the loaded gain A and of beta at the crossover. Beta contributes the same in both cells (-1.7 and -1.4 degrees). The loaded gain of mdac_small lags 5.2 degrees more than that of mdac (phase of A 59.8 against 65.0 degrees from the inverting 180), at a crossover 7 % lower (146 against 157 MHz). mdac_small is half of mdac in every opamp device and every sampling capacitor, so the difference comes from the parts that were not halved. Each was changed alone in the scratch copy, and the phase margin of mdac_small moved as listed below.
+
+| Change in the scratch copy at ss | Phase margin of mdac_small (deg) |
+|---|---|
+| None | 58.5 |
+| Both comparators on the output removed | 59.9 |
+| CMFB caps halved to 25 fF (3.54 x 3.54 um) | 59.8 |
+| Output wire estimate halved to 5 fF | 58.7 |
+| Nulling resistor 1 / 4.5 instead of 1 / 6 | 54.7 |
+| Nulling resistor 1 / 8 instead of 1 / 6 | 63.2 |
+
+The comparators, the 50 fF CMFB caps and the 10 fF wire estimate are the same in both cells, so they load the half-size output stage of mdac_small twice as hard. Together they account for about 3 degrees. The nulling resistor was not scaled either. res_high_po carries a fixed head resistance, so the 1 / 6 um device of mdac_small is 1.72 times the 1 / 3 um device of mdac, not twice. The values taken from an operating point with the sign-off corner headers are listed below.
+
+| Device | tt (ohm) | ss (ohm) | ff (ohm) |
+|---|---|---|---|
+| res_high_po 1 / 3 | 1354 | 1488 | 1204 |
+| res_high_po 1 / 6 | 2329 | 2554 | 2072 |
+| res_high_po 1 / 8 | 2978 | 3264 | 2651 |
+
+At ss the four output units of mdac_small give 0.74 mS (1 / gm = 1344 ohm) and the eight units of mdac 1.42 mS (705 ohm). The left-half-plane zero 1 / (2 pi Cc (Rz - 1 / gm)) therefore sat at 877 MHz in mdac_small against 678 MHz in mdac, which costs mdac_small about 2.7 degrees at its crossover.
+
+### 13.3 Fix
+
+RZP and RZN of mdac_small are now 1 / 8 um. That is about 10 % above twice the mdac value and puts the zero near 553 MHz at ss, which also covers the unscaled output load. The resistor body adds no current and no area of note. Cc and the opamp were left as they were, so the crossover of mdac_small rises only from 147 to 152 MHz at ss.
+
+### 13.4 Attempts
+
+The scratch runs used copies of the stability deck of runs mdac_a2_stab_tt, mdac_a2_stab_ss and mdac_a2_stab_ff under /tmp/mdac_w2 with their own corner headers, made by /tmp/mdac_w2/var.sh. The figures are the phase margin of mdac_small in degrees.
+
+| Attempt | tt | ss | ff | Command or deck |
+|---|---|---|---|---|
+| Cell as it was | 61.2 | 58.5 | 59.7 | /tmp/mdac_w2/ana_tt, ana_ss, ana_ff |
+| Comparators removed (measurement only) | | 59.9 | | /tmp/mdac_w2/v_ss_nocmp |
+| CMFB caps 25 fF (measurement only) | | 59.8 | | /tmp/mdac_w2/v_ss_cmfb25 |
+| Output wire 5 fF (measurement only) | | 58.7 | | /tmp/mdac_w2/v_ss_cw5 |
+| Nulling resistor 1 / 4.5 | | 54.7 | | /tmp/mdac_w2/v_ss_rz45 |
+| Nulling resistor 1 / 9 | 68.1 | 65.3 | 65.9 | /tmp/mdac_w2/v_tt_rz9, v_ss_rz9, v_ff_rz9 |
+| Nulling resistor 1 / 8 | 66.0 | 63.2 | 64.2 | /tmp/mdac_w2/v_tt_rz8, v_ss_rz8, v_ff_rz8 |
+| Nulling resistor 1 / 8 in the cell (kept) | 66.0 | 63.1 | 64.2 | `signoff sim signoff/snepa.toml stability --corner tt --samples 0 -j 1 --out build/signoff/mdac_a3_stab_tt` (and ss, ff) |
+
+1 / 8 was kept rather than 1 / 9 because it stays closer to the scaled value while it clears the budget by 3 degrees at every corner. At ff, 1.62 V and 85 C mdac_small gives 64.5 degrees (`signoff sim signoff/snepa.toml stability --corner ff --at vdd=1.62 --samples 0 -j 1 --out build/signoff/mdac_a3_stab_fflh`).
+
+## 14 Path B residue error
+
+### 14.1 Observation
+
+At tt and ff the worst residue error of path B (0.366 % and 0.371 %) was about twice that of path A (0.195 % and 0.180 %), while the full-scale and d = 1 levels of the bench gave the same error on both paths. The per-residue errors were taken from residue.txt of the bench runs by a copy of the bench's own reading (/tmp/mdac_w2/perres.tcl, same edges, same held instant, same ideal). The sine segment at tt is listed below with the last d = 1 level samples for comparison.
+
+| Sample | Path | d | Held (mV) | Error (mV) | Input slope at the sample |
+|---|---|---|---|---|---|
+| 12 | A | 1 | -120.0 | +0.18 | level |
+| 15 | B | 1 | -120.0 | +0.31 | level |
+| 18 | A | 0 | -341.2 | -0.26 | falling |
+| 19 | B | 2 | 290.2 | +0.27 | rising |
+| 20 | A | 0 | -236.4 | -0.29 | falling |
+| 21 | B | 2 | 179.5 | +0.36 | rising |
+| 22 | A | 1 | -121.6 | +2.34 | falling |
+| 23 | B | 1 | 61.5 | -2.30 | rising |
+| 24 | A | 1 | -1.1 | +2.17 | falling |
+| 25 | B | 1 | -59.8 | -2.01 | rising |
+| 26 | A | 1 | 119.4 | +1.83 | falling |
+| 27 | B | 0 | -177.9 | -4.39 | rising |
+
+Path B's figure comes from sample 27 alone. The 29 MHz sine is 1 MHz below half the sampling rate, so over the ten sine samples path A always samples on a falling input and path B always on a rising one.
+
+### 14.2 Cause
+
+Two errors of about 2.2 mV each add on sample 27, and both are set outside the stage core.
+
+The first depends on the input slope. On a moving input every sample reads about 2.2 mV against the held voltage, with the sign opposite to the slope, while the same residues on level inputs read 0.2 to 0.3 mV. The held voltage of sample 23 was traced through its early phase. It follows the input until the boosted early phase falls to about 1.7 V (385.40 ns) and then nearly stops. The bench reads it 70 ps later, where the early phase crosses VDD / 2, and in that time it has risen by another 1.1 mV, because the floating top plates still follow the bottom plates through their parasitic capacitance (0.46 mV of held voltage for 9.1 mV of input after the switch is off, 5 %) and through the tail of the switch turn-off. The residue of that sample (120.6 mV) corresponds to a held voltage of 60.3 to 60.4 mV, which the trace passed at 385.39 to 385.40 ns. The bench therefore takes its ideal about 1.1 mV of held voltage, or about 10 ps of input, after the charge is fixed. This is common to both paths (the lag of the two paths differs by 2 ps).
+
+The second depends on the decision. With the references of the bench through 50 ohm and the ladder current drawn through them, the DAC step is short. In a scratch copy with the reference resistors set to 1 mohm, the full-scale d = 2 error moved from +1.37 mV to -0.73 mV and the d = 0 error of sample 27 from -4.39 mV to -2.24 mV, so the step is about 2.1 mV short. For d = 0 on a rising input and for d = 2 on a falling input the two errors add. Path A's d = 0 samples (18 and 20) fall on a falling input, where they cancel.
+
+A scratch copy with the sine advanced by one sample period (tzero at 368.033 ns) hands the same input values to the other path. Path A then gives 0.367 % (its sample 26, d = 0 on a rising input, -4.40 mV) and path B 0.353 %, so the error follows the input, not the path. With ideal references both paths read 0.19 % (sample 22 on A, 23 on B). Path B's own switches, the equalizer order and the charge injection do not set the nominal difference. The sign-off run at ss shows the same from the other side. There the phases start with path B sampling, so path A takes sample 27 (d = 0 on a rising input, -4.56 mV) and reads 0.380 %, while path B reads 0.211 % (run mdac_a3_res_ss).
+
+### 14.3 Under mismatch
+
+The residue error under mismatch is a shift of every residue of a seed by about the same amount (-4.5 to -6.5 mV at tt in run mdac_a2_res_mm), added to the errors above. A copy of seed 2's residue deck cut at 120 ns (/tmp/mdac_w2/res/mm) was run with the mismatch shift (delvto) of device groups of the stage-1 mdac set to zero. The shifts against the nominal errors are listed below.
+
+| Devices without mismatch | Shift, path A (mV) | Shift, path B (mV) |
+|---|---|---|
+| None | -5.55 | -6.41 |
+| Opamp core M1 to M13 | +0.07 | -0.80 |
+| Every opamp, bias and servo device | +0.11 | -0.91 |
+| Every device of mdac | 0.00 | 0.00 |
+
+The opamp core sets the common shift. It is about three times the input-referred offset of section 11.5 (-1.91 mV for seed 2), because the summing nodes carry enough parasitic capacitance to hold beta near 0.31 (beta_1mhz_a in the stability bench). The switches of path B add -0.8 mV of their own in this seed. Path B misses by more than path A because its sample 27 already holds -4.4 mV of the bench errors in the same direction as the shift.
+
+### 14.4 Attempts
+
+No change was made to the cells for the path B error, because its cause lies in the bench. The measurements below were scratch runs at tt with `ngspice -b` in the folders given, on copies of run mdac_a2_res_mm (nominal tt or seed 2).
+
+| Attempt | Path A | Path B | Deck |
+|---|---|---|---|
+| Bench copy as it was | 0.195 % | 0.366 % | build/signoff/mdac_a2_res_mm/spec/residue/tt |
+| Sine negated | 0.195 % | 0.366 % (sample 27, d = 2, +4.39 mV) | /tmp/mdac_w2/res/r1_neg |
+| References through 1 mohm instead of 50 ohm | 0.194 % | 0.191 % | /tmp/mdac_w2/res/r3_idealref |
+| Sine advanced by one sample | 0.367 % | 0.353 % | /tmp/mdac_w2/res/r4_shift |
+| Seed 2, cut at 120 ns, groups without mismatch | table of section 14.3 | | /tmp/mdac_w2/res/mm/g_all, g_core, g_opamp, g_mdac |
+| Stability deck, 50 fF added on each summing node, series sources on sump | beta 0.3046 and 0.2664 at 1 MHz, table of section 14.5 | | /tmp/mdac_w2/cp_b0, cp_b50, cp_y |
+
+### 14.5 Summing-node capacitance
+
+The offset gain of about three was traced in a scratch copy of the stability deck at tt (/tmp/mdac_w2/cp_b0, cp_b50, cp_y). 50 fF added on each summing node moved beta at 1 MHz from 0.3046 to 0.2664, which gives Cf = 106 fF and 349 fF in total on each summing node, so about 136 fF of it is parasitic. Zero-volt sources in series with each element on sump gave the share of each at 1 MHz, listed below.
+
+| Element on sump | Capacitance at 1 MHz (fF) |
+|---|---|
+| Gate of M1 | 84.4 |
+| Equalizer MEQ1, MEQ3, MEQ5, MEQ7 | 12.6 |
+| Top-plate switch of the idle path | 6.2 |
+
+The gate of M1 shows 84 fF, although its own cgg is 35 fF. The folding node swings 11.6 times the summing node at 1 MHz (-10.5 + 4.8j), because the PMOS cascodes have a gm / gds of only about 12 at tt and the first-stage output is a high-impedance node, so the gate-drain overlap of the 16 um pair is multiplied about twelvefold. A cascode with more intrinsic gain, or a smaller pair, would raise beta and lower both the offset at the residue and the settling time. Neither was tried in this round.
+
+## 15 Figures after the change
+
+The cell with the 1 / 8 nulling resistor in mdac_small was run in the sign-off benches listed below. mdac is unchanged since section 12, and the residue bench holds only mdac, so its figures repeat those of section 12.5. Each run folder is under build/signoff.
+
+| Figure | tt | ss | ff | ff, 1.62 V, 85 C |
+|---|---|---|---|---|
+| Phase margin A and B (deg) | 67.4, 67.4 | 63.3, 63.3 | 66.3, 66.3 | 66.4, 66.4 |
+| Phase margin mdac_small (deg) | 66.0 | 63.1 | 64.2 | 64.5 |
+| Frequency of abs(A) = 2, mdac and mdac_small (MHz) | 232, 226 | 157, 152 | 317, 310 | 274, 268 |
+| Loaded DC gain, mdac (dB) | 70.2 | 70.3 | 67.8 | 57.6 |
+| CM loop phase margin (deg) | 109.3 | 107.6 | 110.4 | 117.2 |
+| Servo phase margin, mdac and mdac_small (deg) | 75.5, 75.6 | 75.5, 75.7 | 76.0, 76.0 | 76.4, 76.5 |
+| Stage-1 residue error A, B (% FS) | 0.195, 0.366 | 0.380, 0.211 | 0.180, 0.371 | 0.258, 0.449 |
+| Lag mismatch (ps) | 2.05 | 1.41 | 2.15 | 1.49 |
+| Run folders | mdac_a3_stab_tt, mdac_a3_res_mm | mdac_a3_stab_ss, mdac_a3_res_ss | mdac_a3_stab_ff, mdac_a3_res_ff | mdac_a3_stab_fflh, build/crossings/residue.ff_low_hot |
+
+Under mismatch at tt (run mdac_a3_res_mm) the rows read 0.52, 0.59 and 0.60 % on path A and 0.72, 0.90 and 0.80 % on path B for seeds 1 to 3, so sampled_settling_a and sampled_settling_b are still missed. The lag mismatch stays at or below 1.7 ps.
+
+The passive and range crossings of the residue bench (`tclsh tcl/crossings.tcl 2 residue`, table build/crossings/results_residue.md) are listed below. No row is missed at any of them.
+
+| Crossing | Residue error A, B (% FS) | Lag mismatch (ps) |
+|---|---|---|
+| ss, 85 C | 0.214, 0.373 | 2.10 |
+| ff, 1.62 V | 0.258, 0.449 | 1.49 |
+| ff, -40 C | 0.197, 0.339 | 1.24 |
+| ss, 1.98 V | 0.168, 0.323 | 1.54 |
+| ss_rc_low (1.62 V, -40 C, res and cap low) | 0.239, 0.462 | 0.43 |
+| ff_rc_high (1.98 V, 85 C, res and cap high) | 0.156, 0.299 | 1.57 |
+
+Every residue figure is within the 0.5 % limit. The worse path is above the 0.3 % budget at every corner except ff_rc_high, because of the two bench errors of section 14.2, which together reach 0.37 % on one sample. Without them both paths read about 0.19 % at tt.
+
+## 16 Open items
+
+- The rows sampled_settling_a and sampled_settling_b are still missed (0.60 % and 0.90 % for the worst seed). The opamp core sets a shift of -4.5 to -6.5 mV at the residue in each seed, about three times its input-referred offset, on top of about 4.4 mV of bench error on the worst sample (section 14).
+- The bench reads the held voltage where the boosted early phase crosses VDD / 2, after the top-plate switch has stopped conducting, so each sample on a moving input is judged against an ideal about 10 ps late (section 14.2). This is in tcl/post.tcl and has not been changed.
+- The references of the residue bench are 50 ohm sources carrying the ladder current, which leaves the DAC step about 2.1 mV short at tt.
+- The PMOS cascodes multiply the gate-drain capacitance of the input pair about twelvefold, which puts 84 fF of the 136 fF parasitic on each summing node and holds beta near 0.31 (section 14.5).
+- The loaded DC gain at ff, 1.62 V, 85 C is 57.6 dB, below the 64 dB budget, although the residue there is within its limit.
+- The node voltages of section 4 are from the sizes before sections 11 and 12. With the new sizes the output units carry 29.2 uA instead of 30.9 uA each at tt in the stability bench, so the opamp current falls by about 27 uA (about 3 %), as read from the device currents. The supply current was not measured again.
+- The power-down current of the stage cores (pd_current, 5.93 uA at ff and 85 C against 2 uA) was not measured with the new sizes.
 - The residue bench steps at up to 50 ps. Its figures differ from runs at smaller steps by a fraction of a millivolt, which has not been measured again.
