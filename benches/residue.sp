@@ -55,10 +55,10 @@ xboost  vdd 0 refp pd ib5 p1 p1b p2 p2b p1e p1eb p2e p2eb
 xladder vdd 0 refp refn pd t2 t3 t4 t5 t6 ladder
 xstage1 vdd 0 vb inp inn r1p r1n refp refn cm ib1
 +       p1h p1br p2h p2br p1eh p1ebr p2eh p2ebr p1bh p2bh p1 p2
-+       g2 g1 strobe t5 t3 d1h d1l stage
++       g2 g1 strobe t5 t3 d1h d1l pd stage
 xstage2 vdd 0 vb r1p r1n r2p r2n refp refn cm ib2
 +       p2h p2br p1h p1br p2eh p2ebr p1eh p1ebr p2bh p1bh p2 p1
-+       g1 g2 strobe t5 t3 d2h d2l stage
++       g1 g2 strobe t5 t3 d2h d2l pd stage
 
 * ---- Loads of the unused bias outputs and wire estimates ---------------------
 * Stages 3 and 4 load the boosted nets in the converter. Here each boosted

@@ -52,12 +52,12 @@ xpl4  vdd ib4 pload
 xpl5  vdd ib5 pload
 
 xdut vdd 0 inp inn outp outn refp refn vcm ib sa sab sb sbb sae saeb sbe sbeb
-+ upa upab mida midab dna dnab upb upbb midb midbb dnb dnbb sabh sbbh mdac
++ upa upab mida midab dna dnab upb upbb midb midbb dnb dnbb sabh sbbh lo mdac
 
 * stage-2 load: the next stage samples on path A, strobes held low.
 * Its opamp is left unbiased because only its input side loads the DUT.
 xload vdd 0 outp outn lp ln refp refn vcm ibl bh lo lo hi bh lo lo hi
-+ lo hi lo hi lo hi lo hi bh lo lo hi lo bh mdac
++ lo hi lo hi lo hi lo hi bh lo lo hi lo bh lo mdac
 vt5 t5 0 0.975
 vt3 t3 0 0.825
 xcmph vdd 0 outp outn t5 t3 lo chp chn comparator
@@ -122,10 +122,10 @@ xpl4  vdd ib4 pload
 xpl5  vdd ib5 pload
 
 xdut vdd 0 inp inn outp outn refp refn vcm ib sa sab sb sbb sae saeb sbe sbeb
-+ upa upab mida midab dna dnab upb upbb midb midbb dnb dnbb sabh sbbh mdac_small
++ upa upab mida midab dna dnab upb upbb midb midbb dnb dnbb sabh sbbh lo mdac_small
 
 xload vdd 0 outp outn lp ln refp refn vcm ibl bh lo lo hi bh lo lo hi
-+ lo hi lo hi lo hi lo hi bh lo lo hi lo bh mdac_small
++ lo hi lo hi lo hi lo hi bh lo lo hi lo bh lo mdac_small
 vt5 t5 0 0.975
 vt3 t3 0 0.825
 xcmph vdd 0 outp outn t5 t3 lo chp chn comparator

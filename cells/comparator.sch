@@ -115,18 +115,18 @@ C {lab_pin.sym} 1460 230 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1460 290 0 0 {name=l50 lab=Y}
 C {lab_pin.sym} 1420 260 0 0 {name=l51 lab=CLK}
 C {lab_pin.sym} 1460 260 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 260 0 0 {name=MIAp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 260 0 0 {name=MIAp L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1820 290 0 0 {name=l54 lab=SETP}
 C {lab_pin.sym} 1780 260 0 0 {name=l55 lab=A}
 C {lab_pin.sym} 1820 260 0 0 {name=l56 lab=VDD}
-T {equal gate load on A and B in both latch states} 1860 240 0 0 0.2 0.2 {}
+T {equal gate load on A and B; hvt pull-ups, low in PD (1 um pfet_01v8 leaked 52 nA at ff 85 C)} 1860 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 260 0 0 {name=MIAn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 230 0 0 {name=l57 lab=SETP}
 C {lab_pin.sym} 2180 290 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 2140 260 0 0 {name=l59 lab=A}
 C {lab_pin.sym} 2180 260 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 260 0 0 {name=MIBp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2520 260 0 0 {name=MIBp L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2540 230 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 2540 290 0 0 {name=l62 lab=SETN}
 C {lab_pin.sym} 2500 260 0 0 {name=l63 lab=B}
@@ -136,13 +136,13 @@ C {lab_pin.sym} 20 490 0 0 {name=l65 lab=SETN}
 C {lab_pin.sym} 20 550 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} -20 520 0 0 {name=l67 lab=B}
 C {lab_pin.sym} 20 520 0 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 520 0 0 {name=MNPp0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 520 0 0 {name=MNPp0 L=0.15 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 380 490 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 380 550 0 0 {name=l70 lab=NP_s0}
 C {lab_pin.sym} 340 520 0 0 {name=l71 lab=SETN}
 C {lab_pin.sym} 380 520 0 0 {name=l72 lab=VDD}
-T {SR latch, holds the decision while SETP and SETN are low} 420 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 520 0 0 {name=MNPp1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {SR latch, holds the decision while SETP and SETN are low; hvt PMOS, one stack is off in PD} 420 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 520 0 0 {name=MNPp1 L=0.15 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 740 490 0 0 {name=l73 lab=NP_s0}
 C {lab_pin.sym} 740 550 0 0 {name=l74 lab=OUTP}
 C {lab_pin.sym} 700 520 0 0 {name=l75 lab=OUTN}
@@ -157,12 +157,12 @@ C {lab_pin.sym} 1460 490 0 0 {name=l81 lab=OUTP}
 C {lab_pin.sym} 1460 550 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} 1420 520 0 0 {name=l83 lab=OUTN}
 C {lab_pin.sym} 1460 520 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 520 0 0 {name=MNNp0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 520 0 0 {name=MNNp0 L=0.15 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1820 490 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1820 550 0 0 {name=l86 lab=NN_s0}
 C {lab_pin.sym} 1780 520 0 0 {name=l87 lab=SETP}
 C {lab_pin.sym} 1820 520 0 0 {name=l88 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 520 0 0 {name=MNNp1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2160 520 0 0 {name=MNNp1 L=0.15 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2180 490 0 0 {name=l89 lab=NN_s0}
 C {lab_pin.sym} 2180 550 0 0 {name=l90 lab=OUTN}
 C {lab_pin.sym} 2140 520 0 0 {name=l91 lab=OUTP}

@@ -107,5 +107,8 @@ T {SABH} 115 274 0 1 0.2 0.2 {}
 B 5 137.5 297.5 142.5 302.5 {name=SBBH dir=in}
 L 4 120 300 140 300 {}
 T {SBBH} 115 294 0 1 0.2 0.2 {}
+B 5 137.5 317.5 142.5 322.5 {name=PD dir=in}
+L 4 120 320 140 320 {}
+T {PD} 115 314 0 1 0.2 0.2 {}
 T {@symname} -60 350 0 0 0.3 0.3 {}
 T {@name} -60 -50 0 0 0.3 0.3 {}

@@ -182,11 +182,13 @@ the test or run that covers it.
      - About 650 um of off pfet_01v8 pull-ups drew 29.9 uA in PD at ff 85 C.
      - Misses the stretch row
      - Pull-ups of nodes that are low in PD are pfet_01v8_hvt or long
-       pfet_01v8 in clockgen and stage_logic, the boost cell is off in PD.
-       The converter draws 5.93 uA at ff 85 C, most of the rest in the
-       stage cores' lvt devices, which are not switched off yet.
-     - powerdown bench (pd_current, stretch, missed); clocks and boost
-       bench PD current rows; signoff/pending
+       pfet_01v8 in clockgen, stage_logic and the comparators' inverters
+       and SR latch, the boost cell is off in PD, and the stage cores
+       clamp their NMOS bias, cascode bias and output-stage gates to VSS
+       in PD. The converter draws 1.52 uA at ff 85 C (run pd_a3,
+       doc/design/converter.md section 5).
+     - powerdown bench (pd_current, stretch, met); clocks and boost
+       bench PD current rows
    * - V6
      - Four wrong non-zero codes after each PD release.
      - Confuses a user

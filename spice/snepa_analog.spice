@@ -17,16 +17,16 @@ xladder VDD VSS VREFP VREFN PD T2 T3 T4 T5 T6 ladder
 * the residue of the path that its predecessor is amplifying.
 xstage1 VDD VSS VB VINP VINN R1P R1N VREFP VREFN VCM IB1
 +       P1H P1BR P2H P2BR P1EH P1EBR P2EH P2EBR P1BH P2BH P1 P2
-+       G2 G1 STROBE T5 T3 D1H D1L stage
++       G2 G1 STROBE T5 T3 D1H D1L PD stage
 xstage2 VDD VSS VB R1P R1N R2P R2N VREFP VREFN VCM IB2
 +       P2H P2BR P1H P1BR P2EH P2EBR P1EH P1EBR P2BH P1BH P2 P1
-+       G1 G2 STROBE T5 T3 D2H D2L stage
++       G1 G2 STROBE T5 T3 D2H D2L PD stage
 xstage3 VDD VSS VB R2P R2N R3P R3N VREFP VREFN VCM IB3
 +       P1H P1BR P2H P2BR P1EH P1EBR P2EH P2EBR P1BH P2BH P1 P2
-+       G2 G1 STROBE T5 T3 D3H D3L stage_small
++       G2 G1 STROBE T5 T3 D3H D3L PD stage_small
 xstage4 VDD VSS VB R3P R3N R4P R4N VREFP VREFN VCM IB4
 +       P2H P2BR P1H P1BR P2EH P2EBR P1EH P1EBR P2BH P1BH P2 P1
-+       G1 G2 STROBE T5 T3 D4H D4L stage_small
++       G1 G2 STROBE T5 T3 D4H D4L PD stage_small
 xflash  VDD VSS R4P R4N T2 T4 T6 STROBE F2 F1 F0 flash
 
 * ---- Wire loads, estimate ----------------------------------------------------

@@ -37,12 +37,12 @@ The table gives the main figures of each run and the rows missed there. A row th
 | clocks | ss_high_cold | nonoverlap 0.474 ns, skew 1.12 ps, every flag 1 | |
 | clocks | ss_rc_low | nonoverlap 0.995 ns, skew 1.0 ps, every flag 1 | |
 | clocks | ff_rc_high | nonoverlap 0.427 ns, skew 1.25 ps, every flag 1 | |
-| trip | ss_hot | trip_error 1.75 mV, trip_cm_error 5.95 mV, decision 0.650 ns | (decision_typical, tt only) |
-| trip | ff_low_hot | trip_error 1.73 mV, trip_cm_error 8.73 mV, decision 0.455 ns | |
-| trip | ff_cold | trip_error 3.12 mV, trip_cm_error 21.3 mV, decision 0.361 ns | |
-| trip | ss_high_cold | trip_error 3.13 mV, trip_cm_error 25.5 mV, decision 0.519 ns | (decision_typical, tt only) |
-| trip | ss_rc_low | trip_error 5.95 mV, trip_cm_error 17.1 mV, decision 0.609 ns | (decision_typical, tt only) |
-| trip | ff_rc_high | trip_error 1.72 mV, trip_cm_error 12.3 mV, decision 0.377 ns | |
+| trip | ss_hot | trip_error 1.76 mV, trip_cm_error 7.35 mV, decision 0.694 ns | (decision_typical, tt only) |
+| trip | ff_low_hot | trip_error 1.73 mV, trip_cm_error 8.74 mV, decision 0.492 ns | |
+| trip | ff_cold | trip_error 3.12 mV, trip_cm_error 19.9 mV, decision 0.379 ns | |
+| trip | ss_high_cold | trip_error 3.14 mV, trip_cm_error 25.5 mV, decision 0.555 ns | (decision_typical, tt only) |
+| trip | ss_rc_low | trip_error 5.95 mV, trip_cm_error 15.8 mV, decision 0.701 ns | (decision_typical, tt only) |
+| trip | ff_rc_high | trip_error 1.72 mV, trip_cm_error 12.3 mV, decision 0.418 ns | |
 | stability | ss_hot | PM A 74.4, small 69.7, CM 106.9, servo 77.5 deg, DC gain 51.7 dB | |
 | stability | ff_low_hot | PM A 66.4, small 64.5, CM 117.2, servo 76.4 deg, DC gain 57.6 dB | |
 | stability | ff_cold | PM A 71.5, small 65.1, CM 106.9, servo 74.4 deg, DC gain 69.6 dB | |
@@ -72,3 +72,7 @@ The misses below are open and stand in signoff/pending.
 ## 4 Reruns after the stage-core and comparator changes
 
 The stage cores were resized for offset and for the PMOS cascodes, which sat in the linear region at ff_low_hot (doc/design/mdac.md sections 11, 12 and 13), and the comparator inputs were lengthened (doc/design/comparator.md section 6.2). The residue and trip rows of section 2 and the stability row at ff_low_hot come from the reruns. The residue crossings were run with `tclsh tcl/crossings.tcl 2 residue` on the new stage cores and the previous comparator, whose change does not enter the residue judged against the stage's own decision. The trip crossings were run with `tclsh tcl/crossings.tcl 3 trip` on the final comparator, and the stability row with `signoff sim signoff/snepa.toml stability --corner ff --at vdd=1.62 --samples 0 -j 1` on the final stage cores. The other stability crossings and the startup, clocks and boost crossings were not rerun, because their cells did not change or, for stability, only the ff_low_hot case had missed a budget. Before the changes the residue missed at ff_low_hot (0.77 % on both paths, 45.1 dB of loaded gain), ss_hot (0.52 %) and ss_rc_low (0.504 %), and trip_common_mode at ss_high_cold (32.5 mV). The first comparator mend, with two-finger inputs, moved that miss to ff_low_hot (33.9 mV), so it was not kept.
+
+## 5 Rerun after the power-down change
+
+The comparator's inverters and SR latch took pfet_01v8_hvt PMOS and the stage cores took power-down clamps (doc/design/converter.md section 5). The trip rows of section 2 come from `tclsh tcl/crossings.tcl 3 trip` on those cells, and every row is met; before the change the same crossings read trip_cm_error 5.95 to 25.5 mV and decision 0.361 to 0.650 ns. The clamps are off in operation, and the stability, residue, startup, clocks and boost crossings were not rerun.

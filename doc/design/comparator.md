@@ -43,8 +43,8 @@ The comparator sizes and their reasons are given below. Every FET keeps the kit'
 | M5, M6 | nfet_01v8 | 3/0.15 | Cross-coupled NMOS, wide enough to keep their share of the offset small |
 | M7, M8 | pfet_01v8 | 2/0.15 | Cross-coupled PMOS |
 | M9 to M12 | pfet_01v8 | 0.5/0.15 | Reset of A, B, X and Y within the low half of CLK, narrow to keep the load on those nodes small |
-| IA, IB | inverters | 0.5 and 1 | Equal load on A and B |
-| NP, NN | NOR2 | 0.84 and 2 | SR latch |
+| IA, IB | inverters | nfet_01v8 0.5, pfet_01v8_hvt 1.4 | Equal load on A and B. Their outputs are low in power-down, so the pull-up is hvt: a 1 um pfet_01v8 there leaked 52 nA at ff, 85 C. 1.4 um keeps most of the drive of the former 1 um device. |
+| NP, NN | NOR2 | nfet_01v8 0.84, pfet_01v8_hvt 2.8 | SR latch. One PMOS stack is off in either state, and a 2 um pfet_01v8 there leaked 95 nA at ff, 85 C. |
 | Cw_outp, Cw_outn | capacitor | 5 fF | Wire load estimate |
 
 The ladder sizes are given below.
@@ -75,28 +75,30 @@ trip_cm_error_mv is the largest trip-point error of all three sets. trip_stage_w
 
 ### 4.2 Figures
 
-The figures at the three corners are given below, from `signoff sim signoff/snepa.toml trip --corner CORNER --samples 0 -j 1` with the present cells (runs build/signoff/cmp_tt, cmp_ss and cmp_ff).
+The figures at the three corners are given below, from `signoff sim signoff/snepa.toml trip --corner CORNER --samples 0 -j 1` with the present cells (runs v_trip_tt, trip_b1_ss and v_trip_ff, the tt run with its two mismatch samples as well).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| trip_error_mv (centred set) | 1.73 | 3.15 | 3.12 |
-| trip_cm_error_mv | 12.9 | 18.6 | 15.7 |
-| trip_slope_mv_per_100mv | 14.9 | 19.6 | 17.7 |
-| trip_source_error_mv | 1.73 | 2.43 | 1.72 |
-| source_cm_dip_mv | 29.1 | 19.7 | 39.7 |
-| decision_ns | 0.468 | 0.631 | 0.367 |
-| kick_mv | 6.62 | 5.34 | 8.08 |
-| comparator_ua | 7.63 | 6.79 | 8.65 |
+| trip_error_mv (centred set) | 3.13 | 3.16 | 2.48 |
+| trip_cm_error_mv | 12.9 | 18.6 | 13.7 |
+| trip_slope_mv_per_100mv | 14.9 | 19.6 | 15.9 |
+| trip_source_error_mv | 1.73 | 2.43 | 4.52 |
+| source_cm_dip_mv | 28.8 | 19.9 | 39.3 |
+| decision_ns | 0.490 | 0.724 | 0.390 |
+| kick_mv | 6.58 | 5.31 | 8.01 |
+| comparator_ua | 7.75 | 6.90 | 8.54 |
+
+The hvt PMOS of the inverters and the SR latch (section 3) slowed the decision from 0.468, 0.631 and 0.367 ns (runs cmp_tt, cmp_ss and cmp_ff, the same cells with pfet_01v8 there) and cut the comparator's power-down current from 0.2 uA to under 1 nA at ff, 85 C (doc/design/converter.md section 5). With those devices the trip points lie one or two 1.4 mV ramp steps from where they were. In the two mismatch samples at tt the decision comparator's own offset exceeded its 10 mV overdrive in one sample, so that sample reads decision_ns = 1000, and the other read 0.538 ns. The decision rows read the nominal run.
 
 The trip points of each threshold against CM are given below in mV of error at tt.
 
 | Threshold | 0.825 V | 0.9 V | 0.975 V |
 |---|---|---|---|
 | +150 mV (sh) | 8.7 | 0.3 | 0.3 |
-| -150 mV (sl) | -6.7 | 0.3 | -1.1 |
+| -150 mV (sl) | -6.7 | 0.3 | 0.3 |
 | +300 mV (f2) | 12.9 | -1.1 | -9.5 |
 | 0 (f1) | 0.3 | 0.3 | 0.3 |
-| -300 mV (f0) | -12.3 | 1.7 | 10.1 |
+| -300 mV (f0) | -12.3 | 3.1 | 10.1 |
 
 The error is largest for the outer flash thresholds at low CM, where the lower gate of a flash comparator comes down to 0.675 V and its device loses overdrive. The ramps rise by 1.4 mV per strobe, so every trip figure is known to that step. The stage outputs hold their CM within about 15 mV, which moves a flash threshold by about 4 mV at ss.
 
@@ -121,7 +123,7 @@ The whole converter was run once with this comparator at tt, `signoff sim signof
 
 ## 5 Timing
 
-The comparator decides 0.36 to 0.63 ns after CLK at 10 mV overdrive (ff to ss), and the SR latch then holds OUTP and OUTN until the next strobe. The DEC must capture the decisions away from the strobe edge.
+The comparator decides 0.39 to 0.72 ns after CLK at 10 mV overdrive (ff to ss), and the SR latch then holds OUTP and OUTN until the next strobe. The DEC must capture the decisions away from the strobe edge.
 
 ## 6 Design notes
 
@@ -184,6 +186,6 @@ The attempts and the failures met are listed below. The scratch runs used single
 
 - The outer flash thresholds at 0.825 V CM are 18.6 mV off at ss and 25.5 mV at ss with 1.98 V (doc/crossings.md). The lower gate of those comparators sits at 0.675 V, where the nfet_01v8_lvt loses its overdrive at -40 C.
 - The source set stands for the stage-4 output with 600 ohm and 50 fF. It reproduces the R4 dip of the former design but is not the opamp itself. The charge that CNP and CNN return depends on the STROBE edge, which comes from the clockgen taper in the converter and from a 100 ps edge in the bench. The converter ramp meets the INL row at tt, but its r4_cm_dip_mv of 130 mV mixes the kickback with the stage-4 phase change, so the kickback in the converter has not been separated.
-- The decision time at tt (0.468 ns) leaves 6 % of margin on 0.5 ns. A shorter RS buys speed at the cost of common-mode error (section 6.2).
+- The decision time at tt (0.490 ns) leaves 2 % of margin on 0.5 ns, after the hvt PMOS of section 3 took 22 ps. A shorter RS buys speed at the cost of common-mode error (section 6.2). The crossings of doc/crossings.md were run with the former pfet_01v8 devices and have not been rerun.
 - The offset sigma (14.4 mV stage, 14.2 mV flash, eight samples at tt) leaves little margin on 15 mV. RS at 2/8 um keeps the resistance and halves its mismatch. It has not been tried. The offset is known at tt only.
 - The CLK input now loads STROBE with about 30 fF per comparator (8 um of tail switches, 4 um of reset PMOS, 12 fF of CNP and CNN) against about 15 fF before, so eleven comparators and the wire come to about 0.37 pF. The clockgen STROBE driver was sized for 0.3 pF and has not been rerun with this load.

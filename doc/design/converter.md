@@ -62,7 +62,53 @@ The first converter read 3.75 LSB of INL, 20 missing codes and a code error of 1
 
 The wake-up time is set by the release counter of the DEC, twelve DEC clocks after the synchronized release, so it is the same at every corner.
 
-## 5 Open items
+## 5 Power-down current
+
+### 5.1 Failure
+
+The stretch row pd_current (at most 2 uA at ff, 85 C) read 5.93 uA in the whole run of commit e708d23, and 4.15 uA at commit 09788cd (`signoff sim signoff/snepa.toml powerdown --corner ff`, run pd_base) after the stage-core resizing of doc/design/mdac.md section 11.
+
+### 5.2 Cause, measured
+
+A scratch copy of the powerdown deck of run pd_base put a 0 V source in the supply of every leaf instance and averaged each over the bench's window (100 to 200 ns). The split is given below in uA, with the total of the same copy.
+
+| Part | 09788cd (pd_base) | With the fix (pd_a3) |
+|---|---|---|
+| Eleven comparators | 2.52 | 0.39 |
+| Four stage cores (mdac, mdac, mdac_small, mdac_small) | 1.29 (0.41, 0.39, 0.25, 0.24) | 0.85 (0.28, 0.26, 0.16, 0.15) |
+| Four stage_logic | 0.20 | 0.07 |
+| bias, clockgen, boost, ladder | 0.15 | 0.15 |
+| Total of the copy | 4.15 | 1.46 |
+
+The device currents came from operating points of one comparator and one mdac at ff, 1.98 V, 85 C with the node voltages of the power-down state:
+
+- Comparator: with CLK low, A and B sit at VDD and SETP and SETN at VSS. The 1 um pfet_01v8 pull-ups of the two inverters (52 nA each) and the off 2 um pfet_01v8 of the SR latch's PMOS stack (95 nA) drew 0.2 uA per comparator. The tail switches drew 39 pA each.
+- mdac: IBIAS sits at VDD, so every pfet_01v8_lvt mirror is at Vgs = 0. The fold sources M4 and M5 (105.6/1 um) leaked 103 nA each into the input pair, and MB2 leaked 21 nA into the NMOS bias diode, which set nbias to 0.335 V and turned the 8-times tail M3 on to 175 nA. The output loads M16 and M17 leaked 6 nA per unit into the output devices, whose gates s1n and s1p sat at 0.29 V.
+
+An off pfet_01v8 at L = 0.15 um leaks 37 nA/um at ff, 85 C with 1.8 V across it in the same kind of operating point, against 0.05 nA/um for pfet_01v8_hvt at L = 0.15 um and 0.11 nA/um for pfet_01v8 at L = 0.2 um. At ss, -40 C the hvt device gives 73 % and the 0.2 um device 75 % of the on-current of pfet_01v8 at 0.15 um.
+
+### 5.3 Fix
+
+- Comparator: the inverter pull-ups and the SR-latch PMOS are pfet_01v8_hvt, 1.4 and 2.8 um (doc/design/comparator.md section 3).
+- mdac and mdac_small: a PD port and four 0.42/0.15 um nfet_01v8 clamps that hold nbias, ncas, s1n and s1p at VSS in power-down, so the tail, the NMOS cascodes, the sinks and the output devices are off (doc/design/mdac.md section 17).
+
+### 5.4 Attempts
+
+| Attempt | Change | pd_current at ff, 85 C | Run |
+|---|---|---|---|
+| 1 | IBIAS of one mdac tied to VDD | 0.92 uA left in that mdac | scratch operating point on the cells of commit 9ec096f |
+| 2 | nbias of one mdac forced to 0 V by a source | 2.5 uA in that mdac | scratch operating point on the cells of commit 9ec096f |
+| 3 | hvt PMOS in the comparator's inverters and SR latch, PD clamps in the stage cores | 1.52 uA, met | pd_a3 |
+
+Attempts 1 and 2 were operating points of the core alone and changed nothing in the cells. A comparator with the same hvt devices at 1 and 2 um decided in 0.513 ns at tt and 0.767 ns at ss (runs trip_hvt_tt, trip_hvt_ss), above the 0.5 ns decision_typical row, and 2 and 4 um gave 0.493 and 0.706 ns (trip_b2_tt, trip_b2_ss). 1.4 and 2.8 um give 0.490 and 0.724 ns (trip_b1_tt, trip_b1_ss), against 0.468 and 0.631 ns before. hvt devices only in the leaking half of the SR latch gave 0.494 and 0.734 ns (trip_d_tt, trip_d_ss), so the delay comes from the inverters' higher threshold, which a wider device does not recover.
+
+### 5.5 What is left
+
+- Each stage core still draws 0.15 to 0.28 uA: with s1n and s1p at VSS, the PMOS cascodes M6 and M7 (lvt, 40/0.35 um) pass the fold sources' 95 nA per side with 1.78 V across them. Clamping the cascode gate to VDD made no difference, because pcas already sits at VDD in power-down.
+- Five comparators whose output is high draw 64 nA each (two 127 nA) through their output into stage_logic. There the decision latches take CH and CL through transmission gates, whose 1.26 um pfet_01v8 is off in power-down with VDD on one side. This was read from the netlist and the per-instance currents; a comparator alone at the same node voltages draws under 1 nA.
+- The row leaves out the DEC, whose leakage comes from the flow's power report with the model issue.
+
+## 6 Open items
 
 - The stage-1 residue carries the stage's static offset under mismatch, -3 to -17 mV over three seeds at tt, which the redundancy absorbs but which the sampled settling rows count (signoff/pending).
 - The d = 1 residues of the 29 MHz sine segment carry about 2.5 mV more error than the held d = 1 levels, and the last sine sample, 4 mV from the -Vref/4 threshold, about 4.6 mV at tt. The residues are settled at the end of the phase, so the error is static. A comparator that resolves late kicks the input while the path is still tracking, which fits the pattern, but this has not been measured.

@@ -34,6 +34,7 @@ The ports are listed below in symbol order, which is also the .subckt order.
 | SAE, SAEB, SBE, SBEB | input | Early phases for the top-plate switches, SAE and SBE boosted, SAEB and SBEB rail-level |
 | UPA ... DNBB | input | DAC switch enables of path A and B with complements, already gated with the amplifying phase. The true enables swing to VB, the complements to VDD. |
 | SABH, SBBH | input | Boosted complements of SA and SB for the NMOS gates of the summing-node equalizer |
+| PD | input | Power-down, active high. Holds nbias, ncas, s1p and s1n at VSS (section 17). |
 
 Every NMOS gate of a transmission gate is driven to VB (2.1 to 2.3 V) by the boost cell or by the boosted drivers of stage_logic, and every PMOS gate stays on the rails (section 10).
 
@@ -65,6 +66,7 @@ The opamp devices of mdac are listed below. mdac_small has half the width of eve
 | RZP, RZN | res_high_po | 1 / 3 (1 / 8 in mdac_small) | | Nulling resistor, moves the right-half-plane zero past crossover. mdac_small needs more than twice the resistance of mdac (section 13). |
 | CCP, CCN | cap_mim_m3_1 | 12.25 / 12.25 | | Miller capacitor, 300 fF (150 fF in mdac_small, 8.66 / 8.66) |
 | CRC | cap_mim_m3_1 | 16 / 16 | | Servo Miller capacitor, 0.5 pF |
+| MOFF1 to MOFF4 | nfet_01v8 | 0.42 / 0.15 | off | Power-down clamps of nbias, ncas, s1n and s1p (section 17), the same in both cells |
 
 The capacitors and switches of one side of one path are listed below. Both sides of both paths are identical.
 
@@ -516,5 +518,12 @@ Every residue figure is within the 0.5 % limit. The worse path is above the 0.3 
 - The PMOS cascodes multiply the gate-drain capacitance of the input pair about twelvefold, which puts 84 fF of the 136 fF parasitic on each summing node and holds beta near 0.31 (section 14.5).
 - The loaded DC gain at ff, 1.62 V, 85 C is 57.6 dB, below the 64 dB budget, although the residue there is within its limit.
 - The node voltages of section 4 are from the sizes before sections 11 and 12. With the new sizes the output units carry 29.2 uA instead of 30.9 uA each at tt in the stability bench, so the opamp current falls by about 27 uA (about 3 %), as read from the device currents. The supply current was not measured again.
-- The power-down current of the stage cores (pd_current, 5.93 uA at ff and 85 C against 2 uA) was not measured with the new sizes.
+- Each core still draws 0.15 to 0.28 uA in power-down through the PMOS cascodes (section 17).
 - The residue bench steps at up to 50 ps. Its figures differ from runs at smaller steps by a fraction of a millivolt, which has not been measured again.
+
+## 17 Power-down
+
+In power-down the bias cell leaves IBIAS at VDD, so every pfet_01v8_lvt mirror of the core sits at Vgs = 0 and leaks. Before this change that leakage set nbias to 0.335 V through MB3 and turned the tail on to 175 nA, and each mdac drew 0.39 to 0.41 uA at ff, 85 C (doc/design/converter.md section 5). The PD port now drives four 0.42/0.15 um nfet_01v8 clamps, MOFF1 to MOFF4, that hold nbias, ncas, s1n and s1p at VSS. The tail, the NMOS cascodes, the split sinks, the servo tail and the output devices are then off, and the outputs float up to VDD. Each mdac draws 0.26 to 0.28 uA and each mdac_small 0.15 to 0.16 uA (run pd_a3). What is left passes the PMOS cascodes M6 and M7, which carry the fold sources' 95 nA per side with 1.78 V across them, and MB2 and MB4, which leak 23 nA each into the clamps.
+
+The clamps are off in operation. Their drain junctions add under 1 fF to each clamped node. The stability bench at tt read 67.1 degrees on both paths and 65.6 degrees for mdac_small, against 67.4 and 66.0 before (run v_stab_tt), and the residue bench at tt read 0.195 % and 0.367 % for paths A and B without mismatch, as before (run v_res_tt). The wake bench starts every core from its clamped state.
+
