@@ -192,7 +192,10 @@ the test or run that covers it.
    * - V6
      - Four wrong non-zero codes after each PD release.
      - Confuses a user
-     - Release counter in the DEC holds D at 0 for eight DEC clocks.
+     - Release counter in the DEC holds D at 0 until the twelfth DEC clock
+       after the release. Eight were built first, and the wake bench at ss
+       then showed a wrong first code taken before VB had reached its
+       window (doc/design/dec.md section 4.1).
      - wake bench wake_wrong_codes row; tests/dec_release_tb.sv
    * - V7
      - A release while CLK is high gives an asynchronous first strobe and a
@@ -320,7 +323,7 @@ what covers it.
      - A release counter of seven DEC clocks lets one code with d1 = 0
        through.
      - A wrong code at each wake-up
-     - Eight DEC clocks.
+     - Eight DEC clocks, later twelve (V6).
      - tests/dec_release_tb.sv; wake bench wake_wrong_codes row
    * - P10
      - The plan said both early phases fall on the same CLK edge.

@@ -4,8 +4,11 @@
 
 # Reads the rows of a limits file and the values.csv of a whole sign-off run,
 # and writes one Markdown table row per limit row: its limit, its figure at
-# each corner, and whether it is met. Rows without any value are listed as
-# not built. Every value must be a number, or the script fails.
+# each corner, where the figure comes from, and whether it is met. The source
+# is the netlist column of values.csv (schematic or extracted), or for a row
+# without any value the kind that its about line names (model, logic). Rows
+# without any value are listed as not built. Every value must be a number, or
+# the script fails.
 
 set limits [lindex $argv 0]
 set values [lindex $argv 1]
@@ -33,12 +36,12 @@ set text [read_file $limits]
 set blocks [lrange [split [string map {"\[\[spec\]\]" "\x01"} $text] "\x01"] 1 end]
 foreach block $blocks {
     set block [lindex [split [string map {"\[\[" "\x02"} $block] "\x02"] 0]
-    set row [dict create name "" min "" max "" unit "" stretch 0 corners {tt ss ff} samples 0]
+    set row [dict create name "" min "" max "" unit "" stretch 0 corners {tt ss ff} samples 0 about ""]
     foreach line [split $block "\n"] {
         if {[regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
             set value [string trim $value {"}]
             switch -- $key {
-                name - min - max - unit - samples { dict set row $key $value }
+                name - min - max - unit - samples - about { dict set row $key $value }
                 stretch { dict set row stretch [expr {$value eq "true"}] }
                 corners { dict set row corners [regexp -all -inline {[a-z]+} $value] }
             }
@@ -49,13 +52,14 @@ foreach block $blocks {
 
 # ---- Values --------------------------------------------------------------------
 set figures [dict create]
+set sources [dict create]
 set lines [split [string trim [read_file $values]] "\n"]
 if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     puts stderr "results_table: $values does not start with the expected header"
     exit 1
 }
 foreach line [lrange $lines 1 end] {
-    lassign [split $line ,] name where value
+    lassign [split $line ,] name where value unit netlist
     if {![string is double -strict $value]} {
         puts stderr "results_table: value '$value' of $name at $where is no number"
         exit 1
@@ -66,6 +70,9 @@ foreach line [lrange $lines 1 end] {
     }
     regexp {^(\w+) sample \d+$} $where -> where
     dict lappend figures $name.$where $value
+    if {![dict exists $sources $name] || $netlist ni [dict get $sources $name]} {
+        dict lappend sources $name $netlist
+    }
 }
 
 # The value furthest beyond, or nearest to, the limit that binds
@@ -90,8 +97,8 @@ proc met {row value} {
     return $ok
 }
 
-puts "| Row | Limit | tt | ss | ff | Status |"
-puts "|---|---|---|---|---|---|"
+puts "| Row | Limit | tt | ss | ff | From | Status |"
+puts "|---|---|---|---|---|---|---|"
 foreach row $rows {
     set name [dict get $row name]
     if {[dict get $row max] ne "" && [dict get $row min] ne ""} {
@@ -117,6 +124,15 @@ foreach row $rows {
             lappend missed $corner
         }
     }
+    if {[dict exists $sources $name]} {
+        set from [join [dict get $sources $name] ", "]
+    } else {
+        regexp {^([a-z]+)} [dict get $row about] -> from
+        if {![info exists from] || $from eq ""} {
+            puts stderr "results_table: row $name has no value and no kind in its about line"
+            exit 1
+        }
+    }
     if {!$any} {
         set status "not built"
     } elseif {[llength $missed] == 0} {
@@ -130,5 +146,6 @@ foreach row $rows {
     if {[dict get $row samples] > 0} {
         set name "$name ([dict get $row samples] seeds)"
     }
-    puts "| $name | $limit | [join $cells { | }] | $status |"
+    puts "| $name | $limit | [join $cells { | }] | $from | $status |"
+    unset from
 }

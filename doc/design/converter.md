@@ -45,20 +45,20 @@ The failures met at the converter level are listed below with their cause and fi
 
 ## 4 Results
 
-The converter figures below come from the whole `signoff run signoff/snepa.toml` that `.ci/run` made in a clean clone of commit e708d23, on the schematic.
+The converter figures below come from the whole `signoff run signoff/snepa.toml` that `.ci/run` made in a clean clone of commit 3fcd0ac, on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | code_error_lsb (convert) | 0 | 0 | 0 |
-| inl_lsb, worse path (ramp) | 0.460 | 0.476 | 0.444 |
+| inl_lsb, worse path (ramp) | 0.429 | 0.429 | 0.413 |
 | missing_codes (ramp) | 0 | 0 | 0 |
-| settling_a_pct, settling_b_pct (residue) | 0.215, 0.385 | 0.389, 0.219 | 0.229, 0.420 |
+| settling_a_pct, settling_b_pct (residue) | 0.195, 0.367 | 0.213, 0.379 | 0.181, 0.368 |
 | wakeup_us, both starting states (wake) | 0.221 | 0.221 | 0.221 |
 | wrong_codes after the releases (wake) | 0 | 0 | 0 |
-| power_mw (convert) | 7.93 | | |
-| supply_ua in PD (powerdown) | | | 5.93 |
+| power_mw (convert) | 7.67 | | |
+| supply_ua in PD (powerdown) | | | 1.52 |
 
-The first converter read 3.75 LSB of INL, 20 missing codes and a code error of 10 LSB at ss, and 1.33 LSB of INL at tt. The ss figures came from the switches (doc/design/mdac.md, section 10), the tt INL from the flash comparators' trip point moving with the stage-4 common mode (doc/design/comparator.md). Under the fixed-seed mismatch set at tt the converter reads a code error of 1 and 0 LSB (seeds 1 and 2).
+The first converter read 3.75 LSB of INL, 20 missing codes and a code error of 10 LSB at ss, and 1.33 LSB of INL at tt. The ss figures came from the switches (doc/design/mdac.md, section 10), the tt INL from the flash comparators' trip point moving with the stage-4 common mode (doc/design/comparator.md). Under the fixed-seed mismatch set at tt the converter reads a code error of 0 and 1 LSB (seeds 1 and 2).
 
 The wake-up time is set by the release counter of the DEC, twelve DEC clocks after the synchronized release, so it is the same at every corner.
 

@@ -103,18 +103,18 @@ The opamp draws 1.03 mA from VDD at tt, including the 20 uA taken through IBIAS 
 
 ## 5 Measured figures
 
-The figures below are from the schematic, from the whole `signoff run signoff/snepa.toml` that `.ci/run` made in a clean clone of commit e708d23. The NMOS switch gates sit at 2.1 V in the stability bench and at the boost cell's VB in the residue bench.
+The figures below are from the schematic, from the whole `signoff run signoff/snepa.toml` that `.ci/run` made in a clean clone of commit 3fcd0ac. The NMOS switch gates sit at 2.1 V in the stability bench and at the boost cell's VB in the residue bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Phase margin, path A and path B, beta one half with the stage-2 load (deg) | 73.0 | 73.5 | 71.7 |
-| Phase margin, mdac_small (deg) | 67.2 | 70.4 | 64.6 |
-| CM loop phase margin (deg) | 106.5 | 106.9 | 104.6 |
-| cmref servo phase margin, mdac and mdac_small (deg) | 76.1, 76.2 | 76.8, 77.3 | 76.6, 76.5 |
-| abs(beta) where abs(A) = 2 against 1 MHz, path A | 1.08 | 1.06 | 1.09 |
-| Operating point CM error (mV) | 0.25 | 6.6 | 11.3 |
-| Stage-1 residue error, path A and B (% of 1.2 V) | 0.215, 0.385 | 0.389, 0.219 | 0.229, 0.420 |
-| Lag of the held charge behind the source, path A and B (ps) | 191.5, 189.4 | 206.1, 207.3 | 162.1, 159.9 |
+| Phase margin, path A and path B, beta one half with the stage-2 load (deg) | 67.1 | 63.0 | 66.0 |
+| Phase margin, mdac_small (deg) | 65.6 | 62.6 | 63.6 |
+| CM loop phase margin (deg) | 109.3 | 107.5 | 110.4 |
+| cmref servo phase margin, mdac and mdac_small (deg) | 75.5, 75.6 | 75.5, 75.7 | 76.0, 76.0 |
+| abs(beta) where abs(A) = 2 against 1 MHz, path A | 1.12 | 1.08 | 1.16 |
+| Operating point CM error (mV) | 0.27 | 6.6 | 11.3 |
+| Stage-1 residue error, path A and B (% of 1.2 V) | 0.195, 0.367 | 0.213, 0.379 | 0.181, 0.368 |
+| Lag of the held charge behind the source, path A and B (ps) | 194.5, 192.2 | 210.7, 208.2 | 165.9, 162.8 |
 
 The lag is measured from the source before its 50 ohm, at the fall of the boosted early phase, so it holds the source resistance, the input switch and the timing of the top-plate switch against that edge. Only the difference between the paths reaches the image.
 
@@ -512,7 +512,7 @@ Every residue figure is within the 0.5 % limit. The worse path is above the 0.3 
 
 ## 16 Open items
 
-- The rows sampled_settling_a and sampled_settling_b are still missed (0.60 % and 0.90 % for the worst seed). The opamp core sets a shift of -4.5 to -6.5 mV at the residue in each seed, about three times its input-referred offset, on top of about 4.4 mV of bench error on the worst sample (section 14).
+- The rows sampled_settling_a and sampled_settling_b are still missed (0.60 % and 0.89 % for the worst seed in the whole run of 3fcd0ac). The opamp core sets a shift of -4.5 to -6.5 mV at the residue in each seed, about three times its input-referred offset, on top of about 4.4 mV of bench error on the worst sample (section 14).
 - The bench reads the held voltage where the boosted early phase crosses VDD / 2, after the top-plate switch has stopped conducting, so each sample on a moving input is judged against an ideal about 10 ps late (section 14.2). This is in tcl/post.tcl and has not been changed.
 - The references of the residue bench are 50 ohm sources carrying the ladder current, which leaves the DAC step about 2.1 mV short at tt.
 - The PMOS cascodes multiply the gate-drain capacitance of the input pair about twelvefold, which puts 84 fF of the 136 fF parasitic on each summing node and holds beta near 0.31 (section 14.5).
