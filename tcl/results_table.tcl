@@ -64,6 +64,10 @@ foreach line [lrange $lines 1 end] {
         puts stderr "results_table: value '$value' of $name at $where is no number"
         exit 1
     }
+    if {$netlist eq ""} {
+        puts stderr "results_table: value of $name at $where names no netlist"
+        exit 1
+    }
     # Mismatch samples count at their corner, crossings are left out
     if {[string match "*=*" $where]} {
         continue
@@ -126,12 +130,9 @@ foreach row $rows {
     }
     if {[dict exists $sources $name]} {
         set from [join [dict get $sources $name] ", "]
-    } else {
-        regexp {^([a-z]+)} [dict get $row about] -> from
-        if {![info exists from] || $from eq ""} {
-            puts stderr "results_table: row $name has no value and no kind in its about line"
-            exit 1
-        }
+    } elseif {![regexp {^([a-z]+)} [dict get $row about] -> from]} {
+        puts stderr "results_table: row $name has no value and no kind in its about line"
+        exit 1
     }
     if {!$any} {
         set status "not built"
@@ -147,5 +148,4 @@ foreach row $rows {
         set name "$name ([dict get $row samples] seeds)"
     }
     puts "| $name | $limit | [join $cells { | }] | $from | $status |"
-    unset from
 }

@@ -88,7 +88,7 @@ The figures at the three corners are given below, from `signoff sim signoff/snep
 | kick_mv | 6.58 | 5.31 | 8.01 |
 | comparator_ua | 7.75 | 6.90 | 8.54 |
 
-The hvt PMOS of the inverters and the SR latch (section 3) slowed the decision from 0.468, 0.631 and 0.367 ns (runs cmp_tt, cmp_ss and cmp_ff, the same cells with pfet_01v8 there) and cut the comparator's power-down current from 0.2 uA to under 1 nA at ff, 85 C (doc/design/converter.md section 5). With those devices the trip points lie one or two 1.4 mV ramp steps from where they were. In the two mismatch samples at tt the decision comparator's own offset exceeded its 10 mV overdrive in one sample, so that sample reads decision_ns = 1000, and the other read 0.538 ns. The decision rows read the nominal run.
+The hvt PMOS of the inverters and the SR latch (section 3) slowed the decision from 0.468, 0.631 and 0.367 ns (runs cmp_tt, cmp_ss and cmp_ff, the same cells with pfet_01v8 there) and cut the comparator's power-down current from 0.2 uA to under 1 nA at ff, 85 C (doc/design/converter.md section 5). With those devices the trip points lie one or two 1.4 mV ramp steps from where they were. In one of the two mismatch samples at tt the decision comparator did not change state within the measurement window, so that sample reads decision_ns = 1000; an offset above its 10 mV overdrive would do this, but that instance's offset was not measured. The other sample read 0.538 ns. The decision rows read the nominal run.
 
 The trip points of each threshold against CM are given below in mV of error at tt.
 

@@ -100,12 +100,12 @@ An off pfet_01v8 at L = 0.15 um leaks 37 nA/um at ff, 85 C with 1.8 V across it 
 | 2 | nbias of one mdac forced to 0 V by a source | 2.5 uA in that mdac | scratch operating point on the cells of commit 9ec096f |
 | 3 | hvt PMOS in the comparator's inverters and SR latch, PD clamps in the stage cores | 1.52 uA, met | pd_a3 |
 
-Attempts 1 and 2 were operating points of the core alone and changed nothing in the cells. A comparator with the same hvt devices at 1 and 2 um decided in 0.513 ns at tt and 0.767 ns at ss (runs trip_hvt_tt, trip_hvt_ss), above the 0.5 ns decision_typical row, and 2 and 4 um gave 0.493 and 0.706 ns (trip_b2_tt, trip_b2_ss). 1.4 and 2.8 um give 0.490 and 0.724 ns (trip_b1_tt, trip_b1_ss), against 0.468 and 0.631 ns before. hvt devices only in the leaking half of the SR latch gave 0.494 and 0.734 ns (trip_d_tt, trip_d_ss), so the delay comes from the inverters' higher threshold, which a wider device does not recover.
+Attempts 1 and 2 were operating points of the core alone and changed nothing in the cells. A comparator with the same hvt devices at 1 and 2 um decided in 0.513 ns at tt and 0.767 ns at ss (runs trip_hvt_tt, trip_hvt_ss), above the 0.5 ns decision_typical row, and 2 and 4 um gave 0.493 and 0.706 ns (trip_b2_tt, trip_b2_ss). 1.4 and 2.8 um give 0.490 and 0.724 ns (trip_b1_tt, trip_b1_ss), against 0.468 and 0.631 ns before. hvt devices only in the leaking half of the SR latch gave 0.494 and 0.734 ns (trip_d_tt, trip_d_ss), so most of the delay sits in the hvt inverters, and the wider 2 and 4 um devices did not recover it at tt. The inverters alone were not run, and the cause within them (threshold or drive) was not separated.
 
 ### 5.5 What is left
 
 - Each stage core still draws 0.15 to 0.28 uA: with s1n and s1p at VSS, the PMOS cascodes M6 and M7 (lvt, 40/0.35 um) pass the fold sources' 95 nA per side with 1.78 V across them. Clamping the cascode gate to VDD made no difference, because pcas already sits at VDD in power-down.
-- Five comparators whose output is high draw 64 nA each (two 127 nA) through their output into stage_logic. There the decision latches take CH and CL through transmission gates, whose 1.26 um pfet_01v8 is off in power-down with VDD on one side. This was read from the netlist and the per-instance currents; a comparator alone at the same node voltages draws under 1 nA.
+- Seven of the 1.26 um pfet_01v8 transmission gates through which the decision latches of stage_logic take CH and CL are off in power-down with VDD on one side, and each passes 63 nA (device currents at the end of the scratch copy of pd_a3, stages 1, 2 and 4). Four comparators feed 64 or 127 nA of it through their output, and the rest comes from the latch node of stage 1's stage_logic into a low CL, about 0.44 uA in all. A comparator alone at the same node voltages draws under 1 nA. These gates have not been changed.
 - The row leaves out the DEC, whose leakage comes from the flow's power report with the model issue.
 
 ## 6 Open items

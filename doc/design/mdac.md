@@ -523,7 +523,7 @@ Every residue figure is within the 0.5 % limit. The worse path is above the 0.3 
 
 ## 17 Power-down
 
-In power-down the bias cell leaves IBIAS at VDD, so every pfet_01v8_lvt mirror of the core sits at Vgs = 0 and leaks. Before this change that leakage set nbias to 0.335 V through MB3 and turned the tail on to 175 nA, and each mdac drew 0.39 to 0.41 uA at ff, 85 C (doc/design/converter.md section 5). The PD port now drives four 0.42/0.15 um nfet_01v8 clamps, MOFF1 to MOFF4, that hold nbias, ncas, s1n and s1p at VSS. The tail, the NMOS cascodes, the split sinks, the servo tail and the output devices are then off, and the outputs float up to VDD. Each mdac draws 0.26 to 0.28 uA and each mdac_small 0.15 to 0.16 uA (run pd_a3). What is left passes the PMOS cascodes M6 and M7, which carry the fold sources' 95 nA per side with 1.78 V across them, and MB2 and MB4, which leak 23 nA each into the clamps.
+In power-down the bias cell leaves IBIAS at VDD, so every pfet_01v8_lvt mirror of the core sits at Vgs = 0 and leaks. Before this change that leakage set nbias to 0.335 V through MB3 and turned the tail on to 175 nA, and each mdac drew 0.39 to 0.41 uA at ff, 85 C (doc/design/converter.md section 5). The PD port now drives four 0.42/0.15 um nfet_01v8 clamps, MOFF1 to MOFF4, that hold nbias, ncas, s1n and s1p at VSS. The tail, the NMOS cascodes, the split sinks, the servo tail and the output devices are then off, and the outputs float up to VDD. Each mdac draws 0.26 to 0.28 uA and each mdac_small 0.15 to 0.16 uA (per-instance supply sources in a scratch copy of run pd_a3). What is left passes the PMOS cascodes M6 and M7, which carry the fold sources' 95 nA per side with 1.78 V across them, and MB2 and MB4, which leak 23 nA each into the clamps.
 
 The clamps are off in operation. Their drain junctions add under 1 fF to each clamped node. The stability bench at tt read 67.1 degrees on both paths and 65.6 degrees for mdac_small, against 67.4 and 66.0 before (run v_stab_tt), and the residue bench at tt read 0.195 % and 0.367 % for paths A and B without mismatch, as before (run v_res_tt). The wake bench starts every core from its clamped state.
 
