@@ -23,6 +23,6 @@ The whole converter has the boost cell and the boosted stage_logic drivers, and 
 
 ## 2 Whole run
 
-All 40 ngspice runs of the spec check (ten benches at three corners, and the fixed-seed mismatch samples: two of trip, three of boost, three of residue and two of convert) took 156.3 CPU-min, against the plan's 200. The spec check took 1,675 s of wall time, set by the three ramps that run side by side for about 27 minutes, and the whole `.ci/run` took 28.0 minutes of wall time and 157.8 CPU-min of user time. An earlier run on a machine that was also running other simulations gave 216 CPU-min, so these figures hold only for a machine that runs the sign-off alone.
+All 40 ngspice runs of the spec check (ten benches at three corners, and the fixed-seed mismatch samples: two of trip, three of boost, three of residue and two of convert) took 156.3 CPU-min, against the plan's 200. The spec check took 1,675 s of wall time, set by the three ramps that run side by side for about 27 minutes, and the whole `.ci/run` took 28.0 minutes of wall time and 157.8 CPU-min of user time. The same netlists were run twice more by `.ci/run` in clean clones (commits cd518ac and 473f333, identical values.csv, nothing else simulating on the machine): 171.0 and 197.8 CPU-min of simulation, and 29.8 and 34.8 minutes of wall time for the whole `.ci/run`. The second is over the 30-minute wall-time budget and within 1 % of the 200 CPU-min one. Every bench was slower by a similar share in that run (the ramp 33.3 against 27.0 CPU-min), so the spread is the machine's speed, not a deck. An earlier run on a machine that was also running other simulations gave 216 CPU-min. The three ramps, which run side by side, set the wall time, and the CPU budget holds only with the margin of the faster runs.
 
-On a machine with 2 cores the same run needs at least 78 minutes of simulation, inside CI's 120 minutes. The XSPICE bridges cut ngspice's trtol from 7 to 1 unless `xtrtol` is set, and with trtol at 1 the convert bench of the first converter took 7.3 instead of 3.3 CPU-min with the same codes. The converter decks therefore set `xtrtol=7`.
+On a machine with 2 cores the same run needs at least 78 to 99 minutes of simulation (the three runs above), inside CI's 120 minutes. The XSPICE bridges cut ngspice's trtol from 7 to 1 unless `xtrtol` is set, and with trtol at 1 the convert bench of the first converter took 7.3 instead of 3.3 CPU-min with the same codes. The converter decks therefore set `xtrtol=7`.
