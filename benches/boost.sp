@@ -31,7 +31,8 @@ rpd    PDS    PD     1k
 
 xbias  VDD 0 PD IB1 IB2 IB3 IB4 IB5 bias
 vmib   IB5 IBIAS 0
-xclk   VDD 0 CLK PD P1 P1B P2 P2B P1E P1EB P2E P2EB G1 G2 STROBE DCLK clockgen
+xclk   VDD 0 CLK PD P1 P1B P2 P2B P1E P1EB P2E P2EB G1 G2 STROBE1 STROBE2 DCLK
++      clockgen
 xboost VDDB 0 VREFP PD IBIAS P1 P1B P2 P2B P1E P1EB P2E P2EB
 +      VB P1H P1BH P2H P2BH P1EH P2EH P1BR P2BR P1EBR P2EBR boost
 * Path A samples in P1 and amplifies in P2, so its decision window is G2, as
@@ -91,7 +92,10 @@ XC2E   P2E    0 sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1 MF=1
 XC2EB  P2EB   0 sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1 MF=1
 cg1    G1     0 100f
 cg2    G2     0 100f
-cst    STROBE 0 300f
+* Strobes: two comparators of stage 1, and nine of stages 2 to 4 and the flash,
+* about 30 fF each plus wire
+cst1   STROBE1 0 100f
+cst2   STROBE2 0 320f
 cdc    DCLK   0 20f
 
 * DAC switches of one stage: two NMOS halves per boosted enable, two PMOS
@@ -198,11 +202,31 @@ vpump  xac.vpump 0 3.2
 rlac   VBAC   0   15k
 
 * ------------------------------------------------------------------------------
+* Time points every 25 ps from 0.6 to 2.8 ns after each CLK rising edge, where
+* the boosted early phases, the strobes and the windows cross. The 150 ps
+* maximum step alone moves the skew by up to 0.8 ps and steps over the stress
+* peak.
+* ------------------------------------------------------------------------------
+
+vfine  FINE   0   PWL(0 0 0.6n 0 0.625n 1 0.65n 0 0.675n 1 0.7n 0 0.725n 1 0.75n 0
++ 0.775n 1 0.8n 0 0.825n 1 0.85n 0 0.875n 1 0.9n 0 0.925n 1 0.95n 0 0.975n 1 1n 0
++ 1.025n 1 1.05n 0 1.075n 1 1.1n 0 1.125n 1 1.15n 0 1.175n 1 1.2n 0 1.225n 1 1.25n 0
++ 1.275n 1 1.3n 0 1.325n 1 1.35n 0 1.375n 1 1.4n 0 1.425n 1 1.45n 0 1.475n 1 1.5n 0
++ 1.525n 1 1.55n 0 1.575n 1 1.6n 0 1.625n 1 1.65n 0 1.675n 1 1.7n 0 1.725n 1 1.75n 0
++ 1.775n 1 1.8n 0 1.825n 1 1.85n 0 1.875n 1 1.9n 0 1.925n 1 1.95n 0 1.975n 1 2n 0
++ 2.025n 1 2.05n 0 2.075n 1 2.1n 0 2.125n 1 2.15n 0 2.175n 1 2.2n 0 2.225n 1 2.25n 0
++ 2.275n 1 2.3n 0 2.325n 1 2.35n 0 2.375n 1 2.4n 0 2.425n 1 2.45n 0 2.475n 1 2.5n 0
++ 2.525n 1 2.55n 0 2.575n 1 2.6n 0 2.625n 1 2.65n 0 2.675n 1 2.7n 0 2.725n 1 2.75n 0
++ 2.775n 1 2.8n 0 16.667n 0) r=0 td=10n
+rfine  FINE   0   1k
+
+* ------------------------------------------------------------------------------
 * Start from zero
 * ------------------------------------------------------------------------------
 
 .ic v(VB)=0 v(xboost.vpump)=0 v(xboost.flya)=0 v(xboost.flyb)=0
-.ic v(P1)=0 v(P2)=0 v(P1E)=0 v(P2E)=0 v(G1)=0 v(G2)=0 v(STROBE)=0 v(DCLK)=0
+.ic v(P1)=0 v(P2)=0 v(P1E)=0 v(P2E)=0 v(G1)=0 v(G2)=0 v(STROBE1)=0 v(STROBE2)=0
++ v(DCLK)=0
 .ic v(xclk.Q)=0 v(xclk.RUN)=0
 
 .save v(VB) v(xboost.vpump) v(P1H) v(P2H) v(P1EH) v(P2EH) v(P1BH) v(P2BH)
@@ -210,7 +234,7 @@ rlac   VBAC   0   15k
 + v(UPAB) v(MIDAB) v(DNAB) v(UPBB) v(MIDBB) v(DNBB) v(CHAN)
 + i(vmeter) i(vmib) i(vsup) v(CLK) v(VREFPAC) v(xac.fb) v(LEV) v(VRP) v(VCM) v(VRN)
 + i(vtin) i(vttop) i(vtcf) i(vtdp) i(vtdm) i(vtdn) i(vtcm) i(vteq)
-.save v(CH) v(CL) v(G1) v(G2) v(IBIAS) v(P1) v(P1B) v(P1BR) v(P1EBR) v(P2) v(P2BR) v(P2EBR) v(PD)
+.save v(CH) v(CL) v(G1) v(G2) v(STROBE1) v(STROBE2) v(IBIAS) v(P1) v(P1B) v(P1BR) v(P1EBR) v(P2) v(P2BR) v(P2EBR) v(PD)
 + v(VDD) v(VREFP) v(xboost.da) v(xboost.da2) v(xboost.db) v(xboost.db2) v(xboost.fb) v(xboost.na)
 + v(xboost.nbb) v(xboost.nbias) v(xboost.qa) v(xboost.qa2) v(xboost.qb) v(xboost.qb2) v(xboost.qbs)
 + v(xboost.r11) v(xboost.r11e) v(xboost.r12) v(xboost.r12e) v(xboost.r21) v(xboost.r21e)
@@ -294,7 +318,8 @@ echo "vpump_v = $&vpump_v"
 set pumpmean = "$&vpump_v"
 
 * ------------------------------------------------------------------------------
-* Boosted phases: sampling skew, non-overlap at the switches, order, edges
+* Boosted phases: sampling skew, non-overlap at the switches, order, edges,
+* strobe timing
 * ------------------------------------------------------------------------------
 
 let tcy    = tstart
@@ -302,6 +327,11 @@ let skew   = 0
 let gap    = 1
 let el     = 1
 let edge   = 0
+let st1max = -1
+let st1min = 1
+let st2min = 1
+let st2max = -1
+let swin   = 1
 let k = 1
 while k <= 5
   let vbnow = 2.2
@@ -353,6 +383,28 @@ while k <= 5
   let tw = e2 - 3n
   meas tran k2 when v(CLK)=$&half rise=1 td=$&tw > /dev/null
   let skew = max(skew, abs((e1 - k1) - (e2 - k2)))
+  * Strobes against the boosted early fall of the same edge, and the window
+  * that opens after it
+  let s11 = -1
+  let s12 = -1
+  let s21 = -1
+  let s22 = -1
+  let wo1 = -1
+  let wo2 = -1
+  meas tran s11 when v(STROBE1)=$&half rise=1 td=$&k1 > /dev/null
+  meas tran s12 when v(STROBE1)=$&half rise=1 td=$&k2 > /dev/null
+  meas tran s21 when v(STROBE2)=$&half rise=1 td=$&k1 > /dev/null
+  meas tran s22 when v(STROBE2)=$&half rise=1 td=$&k2 > /dev/null
+  meas tran wo1 when v(G2)=$&half rise=1 td=$&k1 > /dev/null
+  meas tran wo2 when v(G1)=$&half rise=1 td=$&k2 > /dev/null
+  let st1max = max(st1max, max(s11 - e1, s12 - e2))
+  let st1min = min(st1min, min(s11 - e1, s12 - e2))
+  let st2min = min(st2min, min(s21 - e1, s22 - e2))
+  let st2max = max(st2max, max(s21 - e1, s22 - e2))
+  let swin = min(swin, min(wo1 - s21, wo2 - s22))
+  if s11 < 0 or s12 < 0 or s21 < 0 or s22 < 0 or wo1 < 0 or wo2 < 0
+    let ok = 0
+  end
   if e1 < 0 or e2 < 0 or l1 < 0 or l2 < 0 or k1 < 0 or k2 < 0
     let ok = 0
   end
@@ -372,17 +424,35 @@ if ok = 1
   let nonoverlap_boost_ns = gap * 1e9
   let early_late_boost_ns = el * 1e9
   let edge_boost_ns = edge * 1e9
+  let strobe1_offset_ns = max(abs(st1max), abs(st1min)) * 1e9
+  let strobe1_early_ns = st1min * 1e9
+  let strobe1_late_ns = st1max * 1e9
+  let strobe2_delay_ns = st2min * 1e9
+  let strobe2_late_ns = st2max * 1e9
+  let strobe2_window_ns = swin * 1e9
 else
-  echo "error: a boosted phase edge is missing"
+  echo "error: a boosted phase or strobe edge is missing"
   let skew_boost_ps = 1000
   let nonoverlap_boost_ns = -1
   let early_late_boost_ns = -1
   let edge_boost_ns = 10
+  let strobe1_offset_ns = 10
+  let strobe1_early_ns = -10
+  let strobe1_late_ns = 10
+  let strobe2_delay_ns = -10
+  let strobe2_late_ns = 10
+  let strobe2_window_ns = -10
 end
 echo "skew_boost_ps = $&skew_boost_ps"
 echo "nonoverlap_boost_ns = $&nonoverlap_boost_ns"
 echo "early_late_boost_ns = $&early_late_boost_ns"
 echo "edge_boost_ns = $&edge_boost_ns"
+echo "strobe1_offset_ns = $&strobe1_offset_ns"
+echo "strobe1_early_ns = $&strobe1_early_ns"
+echo "strobe1_late_ns = $&strobe1_late_ns"
+echo "strobe2_delay_ns = $&strobe2_delay_ns"
+echo "strobe2_late_ns = $&strobe2_late_ns"
+echo "strobe2_window_ns = $&strobe2_window_ns"
 
 * ------------------------------------------------------------------------------
 * DAC enables: CLK edge to the enable of the amplifying path at half its swing

@@ -37,15 +37,15 @@ vpdb PDSB 0 PWL(0 {vdd} {rel_b} {vdd} {rel_b+1n} 0 {entry_b} 0 {entry_b+1n} {vdd
 rpdb PDSB PDB 1k
 
 xa VDDA 0 CLKA PDA a_p1 a_p1b a_p2 a_p2b a_p1e a_p1eb a_p2e a_p2eb a_g1 a_g2
-+ a_strobe a_dclk clockgen
++ a_strobe1 a_strobe2 a_dclk clockgen
 xb VDDB 0 CLKB PDB b_p1 b_p1b b_p2 b_p2b b_p1e b_p1eb b_p2e b_p2eb b_g1 b_g2
-+ b_strobe b_dclk clockgen
++ b_strobe1 b_strobe2 b_dclk clockgen
 
 * ------------------------------------------------------------------------------
 * Loads on MIM: boost cell input, four SA/SB inputs and wire per phase net
 * ------------------------------------------------------------------------------
 
-.subckt loads p1 p1b p2 p2b p1e p1eb p2e p2eb g1 g2 strobe dclk
+.subckt loads p1 p1b p2 p2b p1e p1eb p2e p2eb g1 g2 strobe1 strobe2 dclk
 xc1   p1     0 sky130_fd_pr__cap_mim_m3_1 W=7.07  L=7.07
 xc2   p1b    0 sky130_fd_pr__cap_mim_m3_1 W=7.07  L=7.07
 xc3   p2     0 sky130_fd_pr__cap_mim_m3_1 W=7.07  L=7.07
@@ -56,12 +56,13 @@ xc7   p2e    0 sky130_fd_pr__cap_mim_m3_1 W=7.07  L=7.07
 xc8   p2eb   0 sky130_fd_pr__cap_mim_m3_1 W=7.07  L=7.07
 xc9   g1     0 sky130_fd_pr__cap_mim_m3_1 W=7.07  L=7.07
 xc10  g2     0 sky130_fd_pr__cap_mim_m3_1 W=7.07  L=7.07
-xc11  strobe 0 sky130_fd_pr__cap_mim_m3_1 W=14.14 L=14.14
+xc11  strobe1 0 sky130_fd_pr__cap_mim_m3_1 W=7.07  L=7.07
+xc13  strobe2 0 sky130_fd_pr__cap_mim_m3_1 W=12.65 L=12.65
 xc12  dclk   0 sky130_fd_pr__cap_mim_m3_1 W=3.16  L=3.16
 .ends
 
-xla a_p1 a_p1b a_p2 a_p2b a_p1e a_p1eb a_p2e a_p2eb a_g1 a_g2 a_strobe a_dclk loads
-xlb b_p1 b_p1b b_p2 b_p2b b_p1e b_p1eb b_p2e b_p2eb b_g1 b_g2 b_strobe b_dclk loads
+xla a_p1 a_p1b a_p2 a_p2b a_p1e a_p1eb a_p2e a_p2eb a_g1 a_g2 a_strobe1 a_strobe2 a_dclk loads
+xlb b_p1 b_p1b b_p2 b_p2b b_p1e b_p1eb b_p2e b_p2eb b_g1 b_g2 b_strobe1 b_strobe2 b_dclk loads
 
 * ------------------------------------------------------------------------------
 * Start: both copies long in power-down
@@ -69,16 +70,16 @@ xlb b_p1 b_p1b b_p2 b_p2b b_p1e b_p1eb b_p2e b_p2eb b_g1 b_g2 b_strobe b_dclk lo
 
 .ic v(xa.EN)=0 v(xa.SS)={vdd} v(xa.SM)=0 v(xa.Q)=0 v(xa.RUN)=0 v(xa.PDR)={vdd}
 .ic v(xb.EN)=0 v(xb.SS)={vdd} v(xb.SM)=0 v(xb.Q)=0 v(xb.RUN)=0 v(xb.PDR)={vdd}
-.ic v(a_p1)=0 v(a_p2)=0 v(a_p1e)=0 v(a_p2e)=0 v(a_g1)=0 v(a_g2)=0 v(a_strobe)=0
+.ic v(a_p1)=0 v(a_p2)=0 v(a_p1e)=0 v(a_p2e)=0 v(a_g1)=0 v(a_g2)=0 v(a_strobe1)=0 v(a_strobe2)=0
 + v(a_dclk)=0
-.ic v(b_p1)=0 v(b_p2)=0 v(b_p1e)=0 v(b_p2e)=0 v(b_g1)=0 v(b_g2)=0 v(b_strobe)=0
+.ic v(b_p1)=0 v(b_p2)=0 v(b_p1e)=0 v(b_p2e)=0 v(b_g1)=0 v(b_g2)=0 v(b_strobe1)=0 v(b_strobe2)=0
 + v(b_dclk)=0
 
 .save v(VDDA) v(CLKA) v(CLKB) v(PDA) v(PDB) i(vsupa) i(vsupb)
 + v(a_p1) v(a_p1b) v(a_p2) v(a_p2b) v(a_p1e) v(a_p1eb) v(a_p2e) v(a_p2eb)
-+ v(a_g1) v(a_g2) v(a_strobe) v(a_dclk)
++ v(a_g1) v(a_g2) v(a_strobe1) v(a_strobe2) v(a_dclk)
 + v(b_p1) v(b_p1b) v(b_p2) v(b_p2b) v(b_p1e) v(b_p1eb) v(b_p2e) v(b_p2eb)
-+ v(b_g1) v(b_g2) v(b_strobe) v(b_dclk)
++ v(b_g1) v(b_g2) v(b_strobe1) v(b_strobe2) v(b_dclk)
 
 .tran 20p 312n
 
@@ -106,14 +107,14 @@ let entry_b = 141e-9
 let tend = 312e-9
 
 * Power-down before release: every output still, CLK running
-foreach node a_p1 a_p2 a_p1e a_p2e a_g1 a_g2 a_strobe a_dclk
+foreach node a_p1 a_p2 a_p1e a_p2e a_g1 a_g2 a_strobe1 a_strobe2 a_dclk
   let a = 10
   meas tran a max v($node) from=1n to=$&rel_a > /dev/null
   if a > low
     let quiet = 0
   end
 end
-foreach node b_p1 b_p2 b_p1e b_p2e b_g1 b_g2 b_strobe b_dclk
+foreach node b_p1 b_p2 b_p1e b_p2e b_g1 b_g2 b_strobe1 b_strobe2 b_dclk
   let a = 10
   meas tran a max v($node) from=1n to=$&rel_b > /dev/null
   if a > low
@@ -135,19 +136,26 @@ foreach node b_p1b b_p2b b_p1eb b_p2eb
   end
 end
 
-* Steady references from copy A: strobe delay and P1 width, fourth cycle
+* Steady references from copy A: strobe delays and P1 width, fourth cycle
 let tr = -1
 let tf = -1
 meas tran tr when v(a_p1)=$&half rise=4 > /dev/null
 meas tran tf when v(a_p1)=$&half fall=4 > /dev/null
 let p1_width = tf - tr
 let ts = -1
-meas tran ts when v(a_strobe)=$&half rise=7 > /dev/null
+let ts2 = -1
+meas tran ts when v(a_strobe1)=$&half rise=7 > /dev/null
 let tw = ts - 2n
 let tc = -1
 meas tran tc when v(CLKA)=$&half rise=1 td=$&tw > /dev/null
+meas tran ts2 when v(a_strobe2)=$&half rise=1 td=$&tc > /dev/null
 let strobe_delay = ts - tc
-if tr < 0 or tf < 0 or ts < 0 or tc < 0
+let strobe2_delay = ts2 - tc
+let strobe1_clk_ns = strobe_delay * 1e9
+let strobe2_clk_ns = strobe2_delay * 1e9
+echo "strobe1_clk_ns = $&strobe1_clk_ns"
+echo "strobe2_clk_ns = $&strobe2_clk_ns"
+if tr < 0 or tf < 0 or ts < 0 or ts2 < 0 or tc < 0
   let ok = 0
   let strobe_first = 0
 end
@@ -163,16 +171,19 @@ while copy < 2
   let t1 = -1
   let t2 = -1
   let ts = -1
+  let ts2 = -1
   let tf = -1
   if copy = 0
     meas tran t1 when v(a_p1)=$&half rise=1 td=$&trel > /dev/null
     meas tran t2 when v(a_p2)=$&half rise=1 td=$&trel > /dev/null
-    meas tran ts when v(a_strobe)=$&half rise=1 td=$&trel > /dev/null
+    meas tran ts when v(a_strobe1)=$&half rise=1 td=$&trel > /dev/null
+    meas tran ts2 when v(a_strobe2)=$&half rise=1 td=$&trel > /dev/null
     meas tran tf when v(a_p1)=$&half fall=1 td=$&t1 > /dev/null
   else
     meas tran t1 when v(b_p1)=$&half rise=1 td=$&trel > /dev/null
     meas tran t2 when v(b_p2)=$&half rise=1 td=$&trel > /dev/null
-    meas tran ts when v(b_strobe)=$&half rise=1 td=$&trel > /dev/null
+    meas tran ts when v(b_strobe1)=$&half rise=1 td=$&trel > /dev/null
+    meas tran ts2 when v(b_strobe2)=$&half rise=1 td=$&trel > /dev/null
     meas tran tf when v(b_p1)=$&half fall=1 td=$&t1 > /dev/null
   end
   if t1 < 0 or t2 < 0 or t1 > t2
@@ -194,13 +205,16 @@ while copy < 2
   if ts < 0 or tc < 0 or tc > ts or abs(ts - tc - strobe_delay) > 50e-12
     let strobe_first = 0
   end
-  if t1 < ts or tf < 0 or abs(tf - t1 - p1_width) > 50e-12
+  if ts2 < 0 or abs(ts2 - tc - strobe2_delay) > 50e-12
+    let strobe_first = 0
+  end
+  if t1 < tc or tf < 0 or abs(tf - t1 - p1_width) > 50e-12
     let strobe_first = 0
   end
 * nothing moves between the release and that CLK edge
   if tc > trel
     if copy = 0
-      foreach node a_p1 a_p2 a_p1e a_p2e a_g1 a_g2 a_strobe a_dclk
+      foreach node a_p1 a_p2 a_p1e a_p2e a_g1 a_g2 a_strobe1 a_strobe2 a_dclk
         let a = 10
         meas tran a max v($node) from=$&trel to=$&tc > /dev/null
         if a > low
@@ -215,7 +229,7 @@ while copy < 2
         end
       end
     else
-      foreach node b_p1 b_p2 b_p1e b_p2e b_g1 b_g2 b_strobe b_dclk
+      foreach node b_p1 b_p2 b_p1e b_p2e b_g1 b_g2 b_strobe1 b_strobe2 b_dclk
         let a = 10
         meas tran a max v($node) from=$&trel to=$&tc > /dev/null
         if a > low
@@ -252,13 +266,13 @@ while copy < 2
   let side = 0
   while side < 2
     if copy = 0 and side = 0
-      set nodes = ( a_p1 a_p2 a_p1e a_p2e a_g1 a_g2 a_strobe a_dclk )
+      set nodes = ( a_p1 a_p2 a_p1e a_p2e a_g1 a_g2 a_strobe1 a_strobe2 a_dclk )
     end
     if copy = 0 and side = 1
       set nodes = ( a_p1b a_p2b a_p1eb a_p2eb )
     end
     if copy = 1 and side = 0
-      set nodes = ( b_p1 b_p2 b_p1e b_p2e b_g1 b_g2 b_strobe b_dclk )
+      set nodes = ( b_p1 b_p2 b_p1e b_p2e b_g1 b_g2 b_strobe1 b_strobe2 b_dclk )
     end
     if copy = 1 and side = 1
       set nodes = ( b_p1b b_p2b b_p1eb b_p2eb )
@@ -375,9 +389,9 @@ while copy < 2
 end
 echo "pd_quiet = $&quiet"
 
-* Backup clear on copy B: PD rise to STROBE fall with CLK stopped high
+* Backup clear on copy B: PD rise to STROBE2 fall with CLK stopped high
 let tb = -1
-meas tran tb when v(b_strobe)=$&half fall=1 td=$&entry_b > /dev/null
+meas tran tb when v(b_strobe2)=$&half fall=1 td=$&entry_b > /dev/null
 let backup_ns = (tb - entry_b + 0.5n) * 1e9
 echo "backup_clear_ns = $&backup_ns"
 
@@ -386,7 +400,6 @@ let gap = 1
 let el = 1
 let skew = 0
 let wmax = 0
-let lead = 0
 let k = 1
 while k <= ncyc
   let fa = -1
@@ -421,12 +434,6 @@ while k <= ncyc
   let tw = e2 - 2n
   meas tran c2 when v(CLKA)=$&half rise=1 td=$&tw > /dev/null
   let skew = max(skew, abs((e1 - c1) - (e2 - c2)))
-  let s1 = -1
-  meas tran s1 when v(a_strobe)=$&half rise=1 td=$&tw > /dev/null
-  let lead = max(lead, abs(e2 - s1))
-  if s1 < 0
-    let ok = 0
-  end
   if e1 < 0 or e2 < 0 or l1 < 0 or l2 < 0 or c1 < 0 or c2 < 0
     let ok = 0
   end
@@ -453,17 +460,14 @@ if ok = 1
   let nonoverlap_ns = gap * 1e9
   let early_late_ns = el * 1e9
   let skew_ps = skew * 1e12
-  let strobe_ps = lead * 1e12
   echo "nonoverlap_ns = $&nonoverlap_ns"
   echo "early_late_ns = $&early_late_ns"
   echo "skew_ps = $&skew_ps"
-  echo "strobe_sample_ps = $&strobe_ps"
 else
   echo "error: a phase edge is missing"
   echo "nonoverlap_ns = -1"
   echo "early_late_ns = -1"
   echo "skew_ps = 1000"
-  echo "strobe_sample_ps = 1000"
 end
 if ok = 1 and wmax < low
   echo "window_ok = 1"

@@ -47,6 +47,8 @@ xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 .tran 0.5n 468n
 .save v(clk) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(vdd_src)
 + i(vsupply) i(vrefp) i(vrefn) i(vcm)
++ v(xdut.xanalog.vb) v(xdut.xanalog.p1eh) v(xdut.xanalog.p2eh)
++ v(xdut.xanalog.strobe1) v(xdut.xanalog.strobe2)
 
 .control
 set num_threads=1
@@ -63,6 +65,51 @@ meas tran refn_avg   avg i(vrefn)   from=67.7n to=334.3n
 meas tran cm_avg     avg i(vcm)     from=67.7n to=334.3n
 let power = -1e3 * (vdd_avg * supply_avg + 1.2 * refp_avg + 0.6 * refn_avg + 0.9 * cm_avg)
 echo "power_mw = $&power"
+
+* Strobes against the boosted early fall of the same CLK edge, edges 4 to 19.
+* The fall is taken where the boosted phase crosses half of VB, as in the boost
+* bench, but on the converter's own switch load.
+let half = v(vdd_src)[0] / 2
+let st1max = -1
+let st1min = 1
+let st2min = 1
+let ok = 1
+let k = 4
+while k < 20
+  let tk = 1n + k * 16.6667n - 2n
+  let tc = -1
+  let vbk = -1
+  let ea = -1
+  let eb = -1
+  let s1 = -1
+  let s2 = -1
+  meas tran tc when v(clk)=$&half rise=1 td=$&tk > /dev/null
+  meas tran vbk find v(xdut.xanalog.vb) at=$&tc > /dev/null
+  let nhalf = vbk / 2
+  meas tran ea when v(xdut.xanalog.p1eh)=$&nhalf fall=1 td=$&tc > /dev/null
+  meas tran eb when v(xdut.xanalog.p2eh)=$&nhalf fall=1 td=$&tc > /dev/null
+  meas tran s1 when v(xdut.xanalog.strobe1)=$&half rise=1 td=$&tc > /dev/null
+  meas tran s2 when v(xdut.xanalog.strobe2)=$&half rise=1 td=$&tc > /dev/null
+  if tc < 0 or vbk < 0 or ea < 0 or eb < 0 or s1 < 0 or s2 < 0
+    let ok = 0
+  else
+    let fall = min(ea, eb)
+    let st1max = max(st1max, s1 - fall)
+    let st1min = min(st1min, s1 - fall)
+    let st2min = min(st2min, s2 - fall)
+  end
+  let k = k + 1
+end
+if ok = 1
+  let strobe1_offset_ns = max(abs(st1max), abs(st1min)) * 1e9
+  let strobe2_delay_ns = st2min * 1e9
+else
+  echo "error: a strobe or boosted phase edge is missing"
+  let strobe1_offset_ns = 10
+  let strobe2_delay_ns = -10
+end
+echo "strobe1_offset_ns = $&strobe1_offset_ns"
+echo "strobe2_delay_ns = $&strobe2_delay_ns"
 
 let vin = v(inp) - v(inn)
 let clk = v(clk)

@@ -1,4 +1,4 @@
-* Snepa residue bench: stage-1 residue at the end of amplification, both paths
+* Snepa residue bench: stage-1 residue as stage 2 holds it, both paths
 
 * ------------------------------------------------------------------------------
 * residue.sp  -  Clock generator, boost, stage 1 and its stage-2 load
@@ -49,16 +49,16 @@ rinn    inn_src  inn 50
 
 * ---- Blocks --------------------------------------------------------------------
 xbias   vdd 0 pd ib1 ib2 ib3 ib4 ib5 bias
-xclocks vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb g1 g2 strobe dclk clockgen
+xclocks vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb g1 g2 strobe1 strobe2 dclk clockgen
 xboost  vdd 0 refp pd ib5 p1 p1b p2 p2b p1e p1eb p2e p2eb
 +       vb p1h p1bh p2h p2bh p1eh p2eh p1br p2br p1ebr p2ebr boost
 xladder vdd 0 refp refn pd t2 t3 t4 t5 t6 ladder
 xstage1 vdd 0 vb inp inn r1p r1n refp refn cm ib1
 +       p1h p1br p2h p2br p1eh p1ebr p2eh p2ebr p1bh p2bh p1 p2
-+       g2 g1 strobe t5 t3 d1h d1l pd stage
++       g2 g1 strobe1 t5 t3 d1h d1l pd stage
 xstage2 vdd 0 vb r1p r1n r2p r2n refp refn cm ib2
 +       p2h p2br p1h p1br p2eh p2ebr p1eh p1ebr p2bh p1bh p2 p1
-+       g1 g2 strobe t5 t3 d2h d2l pd stage
++       g1 g2 strobe2 t5 t3 d2h d2l pd stage
 
 * ---- Loads of the unused bias outputs and wire estimates ---------------------
 * Stages 3 and 4 load the boosted nets in the converter. Here each boosted
@@ -77,6 +77,9 @@ Cw_p1ebr p1ebr 0 80f
 Cw_p2ebr p2ebr 0 80f
 Cw_p1bh p1bh 0 50f
 Cw_p2bh p2bh 0 50f
+* STROBE2 also strobes seven comparators of stages 3 and 4 and the flash
+Cw_strobe1 strobe1 0 20f
+Cw_strobe2 strobe2 0 250f
 Cw_p1   p1   0 40f
 Cw_p2   p2   0 40f
 
@@ -89,12 +92,17 @@ xdiode IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
 * samples are taken with the switches at their running drive.
 .ic v(vb)=2.2 v(xboost.vpump)=3.0
 
-.tran 50p 468n
+.tran 50p 471n
 .save v(clk) v(vd_src) v(r1p) v(r1n) v(p1h) v(p2h) v(p1eh) v(p2eh) v(d1h) v(d1l) v(vb)
++ v(p1ebr) v(p2ebr) v(cm)
 + v(xstage1.xcore.cs_ap) v(xstage1.xcore.cf_ap) v(xstage1.xcore.top_ap)
 + v(xstage1.xcore.cs_an) v(xstage1.xcore.cf_an) v(xstage1.xcore.top_an)
 + v(xstage1.xcore.cs_bp) v(xstage1.xcore.cf_bp) v(xstage1.xcore.top_bp)
 + v(xstage1.xcore.cs_bn) v(xstage1.xcore.cf_bn) v(xstage1.xcore.top_bn)
++ v(xstage2.xcore.cs_ap) v(xstage2.xcore.cf_ap) v(xstage2.xcore.top_ap)
++ v(xstage2.xcore.cs_an) v(xstage2.xcore.cf_an) v(xstage2.xcore.top_an)
++ v(xstage2.xcore.cs_bp) v(xstage2.xcore.cf_bp) v(xstage2.xcore.top_bp)
++ v(xstage2.xcore.cs_bn) v(xstage2.xcore.cf_bn) v(xstage2.xcore.top_bn)
 
 .control
 set num_threads=1
@@ -105,6 +113,19 @@ let helda = (v(xstage1.xcore.cs_ap) + v(xstage1.xcore.cf_ap)) / 2 - v(xstage1.xc
 + - (v(xstage1.xcore.cs_an) + v(xstage1.xcore.cf_an)) / 2 + v(xstage1.xcore.top_an)
 let heldb = (v(xstage1.xcore.cs_bp) + v(xstage1.xcore.cf_bp)) / 2 - v(xstage1.xcore.top_bp)
 + - (v(xstage1.xcore.cs_bn) + v(xstage1.xcore.cf_bn)) / 2 + v(xstage1.xcore.top_bn)
+
+* The same in stage 2, whose path A holds stage 1's path A residue
+let held2a = (v(xstage2.xcore.cs_ap) + v(xstage2.xcore.cf_ap)) / 2 - v(xstage2.xcore.top_ap)
++ - (v(xstage2.xcore.cs_an) + v(xstage2.xcore.cf_an)) / 2 + v(xstage2.xcore.top_an)
+let held2b = (v(xstage2.xcore.cs_bp) + v(xstage2.xcore.cf_bp)) / 2 - v(xstage2.xcore.top_bp)
++ - (v(xstage2.xcore.cs_bn) + v(xstage2.xcore.cf_bn)) / 2 + v(xstage2.xcore.top_bn)
+
+* Top plates of both stages, common mode
+let topa = (v(xstage1.xcore.top_ap) + v(xstage1.xcore.top_an)) / 2
+let topb = (v(xstage1.xcore.top_bp) + v(xstage1.xcore.top_bn)) / 2
+let top2a = (v(xstage2.xcore.top_ap) + v(xstage2.xcore.top_an)) / 2
+let top2b = (v(xstage2.xcore.top_bp) + v(xstage2.xcore.top_bn)) / 2
+let vcm = v(cm)
 let vin = v(vd_src)
 let res = v(r1p) - v(r1n)
 let clk = v(clk)
@@ -114,10 +135,14 @@ let p1eh = v(p1eh)
 let p2eh = v(p2eh)
 let dh = v(d1h)
 let dl = v(d1l)
+let p1ebr = v(p1ebr)
+let p2ebr = v(p2ebr)
+let vb = v(vb)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata residue.txt clk vin res helda heldb p1h p2h p1eh p2eh dh dl
+wrdata residue.txt clk vin res helda heldb held2a held2b p1h p2h p1eh p2eh
++ p1ebr p2ebr vb topa topb top2a top2b vcm dh dl
 
 * CPU record for the simulation-time table
 rusage time

@@ -22,6 +22,12 @@ rpd    PDS   PD    1k
 vclk   CKS   0     PULSE(0 {vdd} {tdel} 100p 100p {period/2-100p} {period})
 rclk   CKS   CLK   50
 
+* The idle comparators that load the CM and source ladders take their strobe
+* from a second source, so their gates do not slow the CLK edge that
+* decision_ns is timed from.
+vclkl  CKSL  0     PULSE(0 {vdd} {tdel} 100p 100p {period/2-100p} {period})
+rclkl  CKSL  CLKL  50
+
 * ------------------------------------------------------------------------------
 * Centred set: eleven comparators on one ladder, as in the converter
 * ------------------------------------------------------------------------------
@@ -68,6 +74,18 @@ vidle IDS 0 0.9
 ridp  IDS IDLE_P 50
 ridn  IDS IDLE_N 50
 
+* Idle inputs of the load comparators of the CM and source ladders, one
+* source per ladder, so their kick does not reach the centred set
+vidleu IDSU 0 0.9
+ridpu  IDSU IDLEU_P 50
+ridnu  IDSU IDLEU_N 50
+vidlev IDSV 0 0.9
+ridpv  IDSV IDLEV_P 50
+ridnv  IDSV IDLEV_N 50
+vidlew IDSW 0 0.9
+ridpw  IDSW IDLEW_P 50
+ridnw  IDSW IDLEW_N 50
+
 xsh  VDD 0 SH_P   SH_N   T5 T3 CLK O_SH  OB_SH  comparator
 xsl  VDD 0 SL_P   SL_N   T3 T5 CLK O_SL  OB_SL  comparator
 xod  VDD 0 OD_P   OD_N   T5 T3 CLK O_OD  OB_OD  comparator
@@ -91,13 +109,21 @@ cl_f0 O_F0 0 3f
 * Common-mode set: every threshold with the signal CM at 0.825 and 0.975 V
 * ------------------------------------------------------------------------------
 
-* A second ladder with its own references, so the extra comparators do not
-* load the taps of the centred set.
+* Each CM value has its own ladder, and each ladder carries the load of the
+* converter's: both comparators of four stages on U3/U5 and V3/V5, the three
+* flash comparators on U2, U4, U6 and V2, V4, V6. Six of the stage
+* comparators idle at 0.9 V.
 vrefpc RPSC  0      1.2
 rrefpc RPSC  VREFPC 50
 vrefnc RNSC  0      0.6
 rrefnc RNSC  VREFNC 50
 xladc VDD 0 VREFPC VREFNC PD U2 U3 U4 U5 U6 ladder
+
+vrefph RPSH  0      1.2
+rrefph RPSH  VREFPH 50
+vrefnh RNSH  0      0.6
+rrefnh RNSH  VREFNH 50
+xladh VDD 0 VREFPH VREFNH PD V2 V3 V4 V5 V6 ladder
 
 .subckt cmramp P N cm=0.9 threshold=0 sweep=140m tstart=50n send=1.7u
 vp SP 0 PWL(0 {cm+(threshold-sweep/2)/2} {tstart} {cm+(threshold-sweep/2)/2} {send} {cm+(threshold+sweep/2)/2})
@@ -122,11 +148,24 @@ xsll VDD 0 SLL_P SLL_N U3 U5 CLK O_SLL OB_SLL comparator
 xf2l VDD 0 F2L_P F2L_N U6 U2 CLK O_F2L OB_F2L comparator
 xf1l VDD 0 F1L_P F1L_N U4 U4 CLK O_F1L OB_F1L comparator
 xf0l VDD 0 F0L_P F0L_N U2 U6 CLK O_F0L OB_F0L comparator
-xshh VDD 0 SHH_P SHH_N U5 U3 CLK O_SHH OB_SHH comparator
-xslh VDD 0 SLH_P SLH_N U3 U5 CLK O_SLH OB_SLH comparator
-xf2h VDD 0 F2H_P F2H_N U6 U2 CLK O_F2H OB_F2H comparator
-xf1h VDD 0 F1H_P F1H_N U4 U4 CLK O_F1H OB_F1H comparator
-xf0h VDD 0 F0H_P F0H_N U2 U6 CLK O_F0H OB_F0H comparator
+xu2h VDD 0 IDLEU_P IDLEU_N U5 U3 CLKL O_U2H OB_U2H comparator
+xu3h VDD 0 IDLEU_P IDLEU_N U5 U3 CLKL O_U3H OB_U3H comparator
+xu4h VDD 0 IDLEU_P IDLEU_N U5 U3 CLKL O_U4H OB_U4H comparator
+xu2l VDD 0 IDLEU_P IDLEU_N U3 U5 CLKL O_U2L OB_U2L comparator
+xu3l VDD 0 IDLEU_P IDLEU_N U3 U5 CLKL O_U3L OB_U3L comparator
+xu4l VDD 0 IDLEU_P IDLEU_N U3 U5 CLKL O_U4L OB_U4L comparator
+
+xshh VDD 0 SHH_P SHH_N V5 V3 CLK O_SHH OB_SHH comparator
+xslh VDD 0 SLH_P SLH_N V3 V5 CLK O_SLH OB_SLH comparator
+xf2h VDD 0 F2H_P F2H_N V6 V2 CLK O_F2H OB_F2H comparator
+xf1h VDD 0 F1H_P F1H_N V4 V4 CLK O_F1H OB_F1H comparator
+xf0h VDD 0 F0H_P F0H_N V2 V6 CLK O_F0H OB_F0H comparator
+xv2h VDD 0 IDLEV_P IDLEV_N V5 V3 CLKL O_V2H OB_V2H comparator
+xv3h VDD 0 IDLEV_P IDLEV_N V5 V3 CLKL O_V3H OB_V3H comparator
+xv4h VDD 0 IDLEV_P IDLEV_N V5 V3 CLKL O_V4H OB_V4H comparator
+xv2l VDD 0 IDLEV_P IDLEV_N V3 V5 CLKL O_V2L OB_V2L comparator
+xv3l VDD 0 IDLEV_P IDLEV_N V3 V5 CLKL O_V3L OB_V3L comparator
+xv4l VDD 0 IDLEV_P IDLEV_N V3 V5 CLKL O_V4L OB_V4L comparator
 
 * ------------------------------------------------------------------------------
 * Source set: a flash and a stage pair driven like a stage output
@@ -135,7 +174,8 @@ xf0h VDD 0 F0H_P F0H_N U2 U6 CLK O_F0H OB_F0H comparator
 * ro and co stand for the stage-4 output at the strobe. With three comparators
 * of the former shared-tail design they give a 72 mV CM dip, against the 75 mV
 * that the converter showed on R4. The flash shares one source as on R4, the
-* stage pair shares another as on a stage output.
+* stage pair shares another as on a stage output. Six idle stage comparators
+* give W3 and W5 the converter's load.
 vrefpk RPSK  0      1.2
 rrefpk RPSK  VREFPK 50
 vrefnk RNSK  0      0.6
@@ -161,9 +201,16 @@ xf1k VDD 0 FK_P FK_N W4 W4 CLK O_F1K OB_F1K comparator
 xf0k VDD 0 FK_P FK_N W2 W6 CLK O_F0K OB_F0K comparator
 xshk VDD 0 SK_P SK_N W5 W3 CLK O_SHK OB_SHK comparator
 xslk VDD 0 SK_P SK_N W3 W5 CLK O_SLK OB_SLK comparator
+xw2h VDD 0 IDLEW_P IDLEW_N W5 W3 CLKL O_W2H OB_W2H comparator
+xw3h VDD 0 IDLEW_P IDLEW_N W5 W3 CLKL O_W3H OB_W3H comparator
+xw4h VDD 0 IDLEW_P IDLEW_N W5 W3 CLKL O_W4H OB_W4H comparator
+xw2l VDD 0 IDLEW_P IDLEW_N W3 W5 CLKL O_W2L OB_W2L comparator
+xw3l VDD 0 IDLEW_P IDLEW_N W3 W5 CLKL O_W3L OB_W3L comparator
+xw4l VDD 0 IDLEW_P IDLEW_N W3 W5 CLKL O_W4L OB_W4L comparator
 
 .ic v(T2)=0.75 v(T3)=0.825 v(T4)=0.9 v(T5)=0.975 v(T6)=1.05
 .ic v(U2)=0.75 v(U3)=0.825 v(U4)=0.9 v(U5)=0.975 v(U6)=1.05
+.ic v(V2)=0.75 v(V3)=0.825 v(V4)=0.9 v(V5)=0.975 v(V6)=1.05
 .ic v(W2)=0.75 v(W3)=0.825 v(W4)=0.9 v(W5)=0.975 v(W6)=1.05
 .ic v(O_SH)=0 v(O_SL)=0 v(O_F2)=0 v(O_F1)=0 v(O_F0)=0 v(O_OD)=0
 .ic v(O_SHL)=0 v(O_SLL)=0 v(O_F2L)=0 v(O_F1L)=0 v(O_F0L)=0
@@ -289,11 +336,11 @@ meas tran cm_low min source_cm from=$&ks to=$&ke > /dev/null
 let source_dip_mv = (cm_before - cm_low) * 1000
 echo "source_cm_dip_mv = $&source_dip_mv"
 
-* Supply current per comparator over ten late periods (26 comparators)
+* Supply current per comparator over ten late periods (44 comparators)
 let ks = tdel + 80 * period
 let ke = ks + 10 * period
 meas tran supply_avg avg i(vsup) from=$&ks to=$&ke > /dev/null
-let comparator_ua = -supply_avg / 26 * 1e6
+let comparator_ua = -supply_avg / 44 * 1e6
 echo "comparator_ua = $&comparator_ua"
 
 * Kickback on the stage threshold pair over one late period

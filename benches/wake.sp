@@ -37,50 +37,51 @@ xdut vdd 0 inp inn refp refn cm clk pd d0 d1 d2 d3 d4 d5 snepa
 * ------------------------------------------------------------------------------
 * Starting states
 * ------------------------------------------------------------------------------
-* After a long power-down the nets that PD leaves floating have leaked to a
-* rail. The record starts with them at VSS. During the second power-down,
+* The record starts with the nets that PD leaves floating where leakage holds
+* them after a long power-down, as fractions of VDD measured at ff, 85 C
+* (doc/design/converter.md section 7). During the second power-down,
 * bench-only switches pull them to VDD from 690 to 710 ns and then open,
 * because a second run after reset cannot restart the Icarus co-simulation.
 * stage 1
-.ic v(xdut.xanalog.r1p)=0 v(xdut.xanalog.r1n)=0 v(xdut.xanalog.xstage1.xcore.sump)=0
-.ic v(xdut.xanalog.xstage1.xcore.sumn)=0 v(xdut.xanalog.xstage1.xcore.top_ap)=0 v(xdut.xanalog.xstage1.xcore.top_an)=0
-.ic v(xdut.xanalog.xstage1.xcore.top_bp)=0 v(xdut.xanalog.xstage1.xcore.top_bn)=0 v(xdut.xanalog.xstage1.xcore.cs_ap)=0
-.ic v(xdut.xanalog.xstage1.xcore.cs_an)=0 v(xdut.xanalog.xstage1.xcore.cs_bp)=0 v(xdut.xanalog.xstage1.xcore.cs_bn)=0
-.ic v(xdut.xanalog.xstage1.xcore.cf_ap)=0 v(xdut.xanalog.xstage1.xcore.cf_an)=0 v(xdut.xanalog.xstage1.xcore.cf_bp)=0
-.ic v(xdut.xanalog.xstage1.xcore.cf_bn)=0 v(xdut.xanalog.xstage1.xcore.cmo_ap)=0 v(xdut.xanalog.xstage1.xcore.cmo_an)=0
-.ic v(xdut.xanalog.xstage1.xcore.cmo_bp)=0 v(xdut.xanalog.xstage1.xcore.cmo_bn)=0 v(xdut.xanalog.xstage1.xcore.cmc_ap)=0
-.ic v(xdut.xanalog.xstage1.xcore.cmc_an)=0 v(xdut.xanalog.xstage1.xcore.cmc_bp)=0 v(xdut.xanalog.xstage1.xcore.cmc_bn)=0
-.ic v(xdut.xanalog.xstage1.xcore.cmfb)=0 v(xdut.xanalog.xstage1.xcore.s1p)=0 v(xdut.xanalog.xstage1.xcore.s1n)=0
+.ic v(xdut.xanalog.r1p)={vdd} v(xdut.xanalog.r1n)={vdd} v(xdut.xanalog.xstage1.xcore.sump)={0.498 * vdd}
+.ic v(xdut.xanalog.xstage1.xcore.sumn)={0.498 * vdd} v(xdut.xanalog.xstage1.xcore.top_ap)={0.629 * vdd} v(xdut.xanalog.xstage1.xcore.top_an)={0.629 * vdd}
+.ic v(xdut.xanalog.xstage1.xcore.top_bp)={0.629 * vdd} v(xdut.xanalog.xstage1.xcore.top_bn)={0.629 * vdd} v(xdut.xanalog.xstage1.xcore.cs_ap)={0.637 * vdd}
+.ic v(xdut.xanalog.xstage1.xcore.cs_an)={0.637 * vdd} v(xdut.xanalog.xstage1.xcore.cs_bp)={0.637 * vdd} v(xdut.xanalog.xstage1.xcore.cs_bn)={0.637 * vdd}
+.ic v(xdut.xanalog.xstage1.xcore.cf_ap)={0.935 * vdd} v(xdut.xanalog.xstage1.xcore.cf_an)={0.922 * vdd} v(xdut.xanalog.xstage1.xcore.cf_bp)={0.935 * vdd}
+.ic v(xdut.xanalog.xstage1.xcore.cf_bn)={0.922 * vdd} v(xdut.xanalog.xstage1.xcore.cmo_ap)={0.937 * vdd} v(xdut.xanalog.xstage1.xcore.cmo_an)={0.937 * vdd}
+.ic v(xdut.xanalog.xstage1.xcore.cmo_bp)={0.937 * vdd} v(xdut.xanalog.xstage1.xcore.cmo_bn)={0.937 * vdd} v(xdut.xanalog.xstage1.xcore.cmc_ap)={vdd}
+.ic v(xdut.xanalog.xstage1.xcore.cmc_an)={vdd} v(xdut.xanalog.xstage1.xcore.cmc_bp)={vdd} v(xdut.xanalog.xstage1.xcore.cmc_bn)={vdd}
+.ic v(xdut.xanalog.xstage1.xcore.cmfb)={vdd} v(xdut.xanalog.xstage1.xcore.s1p)=0 v(xdut.xanalog.xstage1.xcore.s1n)=0
 * stage 2
-.ic v(xdut.xanalog.r2p)=0 v(xdut.xanalog.r2n)=0 v(xdut.xanalog.xstage2.xcore.sump)=0
-.ic v(xdut.xanalog.xstage2.xcore.sumn)=0 v(xdut.xanalog.xstage2.xcore.top_ap)=0 v(xdut.xanalog.xstage2.xcore.top_an)=0
-.ic v(xdut.xanalog.xstage2.xcore.top_bp)=0 v(xdut.xanalog.xstage2.xcore.top_bn)=0 v(xdut.xanalog.xstage2.xcore.cs_ap)=0
-.ic v(xdut.xanalog.xstage2.xcore.cs_an)=0 v(xdut.xanalog.xstage2.xcore.cs_bp)=0 v(xdut.xanalog.xstage2.xcore.cs_bn)=0
-.ic v(xdut.xanalog.xstage2.xcore.cf_ap)=0 v(xdut.xanalog.xstage2.xcore.cf_an)=0 v(xdut.xanalog.xstage2.xcore.cf_bp)=0
-.ic v(xdut.xanalog.xstage2.xcore.cf_bn)=0 v(xdut.xanalog.xstage2.xcore.cmo_ap)=0 v(xdut.xanalog.xstage2.xcore.cmo_an)=0
-.ic v(xdut.xanalog.xstage2.xcore.cmo_bp)=0 v(xdut.xanalog.xstage2.xcore.cmo_bn)=0 v(xdut.xanalog.xstage2.xcore.cmc_ap)=0
-.ic v(xdut.xanalog.xstage2.xcore.cmc_an)=0 v(xdut.xanalog.xstage2.xcore.cmc_bp)=0 v(xdut.xanalog.xstage2.xcore.cmc_bn)=0
-.ic v(xdut.xanalog.xstage2.xcore.cmfb)=0 v(xdut.xanalog.xstage2.xcore.s1p)=0 v(xdut.xanalog.xstage2.xcore.s1n)=0
+.ic v(xdut.xanalog.r2p)={vdd} v(xdut.xanalog.r2n)={vdd} v(xdut.xanalog.xstage2.xcore.sump)={0.498 * vdd}
+.ic v(xdut.xanalog.xstage2.xcore.sumn)={0.498 * vdd} v(xdut.xanalog.xstage2.xcore.top_ap)={0.629 * vdd} v(xdut.xanalog.xstage2.xcore.top_an)={0.629 * vdd}
+.ic v(xdut.xanalog.xstage2.xcore.top_bp)={0.629 * vdd} v(xdut.xanalog.xstage2.xcore.top_bn)={0.629 * vdd} v(xdut.xanalog.xstage2.xcore.cs_ap)={0.918 * vdd}
+.ic v(xdut.xanalog.xstage2.xcore.cs_an)={0.918 * vdd} v(xdut.xanalog.xstage2.xcore.cs_bp)={0.918 * vdd} v(xdut.xanalog.xstage2.xcore.cs_bn)={0.918 * vdd}
+.ic v(xdut.xanalog.xstage2.xcore.cf_ap)={vdd} v(xdut.xanalog.xstage2.xcore.cf_an)={vdd} v(xdut.xanalog.xstage2.xcore.cf_bp)={vdd}
+.ic v(xdut.xanalog.xstage2.xcore.cf_bn)={vdd} v(xdut.xanalog.xstage2.xcore.cmo_ap)={0.937 * vdd} v(xdut.xanalog.xstage2.xcore.cmo_an)={0.937 * vdd}
+.ic v(xdut.xanalog.xstage2.xcore.cmo_bp)={0.937 * vdd} v(xdut.xanalog.xstage2.xcore.cmo_bn)={0.937 * vdd} v(xdut.xanalog.xstage2.xcore.cmc_ap)={vdd}
+.ic v(xdut.xanalog.xstage2.xcore.cmc_an)={vdd} v(xdut.xanalog.xstage2.xcore.cmc_bp)={vdd} v(xdut.xanalog.xstage2.xcore.cmc_bn)={vdd}
+.ic v(xdut.xanalog.xstage2.xcore.cmfb)={vdd} v(xdut.xanalog.xstage2.xcore.s1p)=0 v(xdut.xanalog.xstage2.xcore.s1n)=0
 * stage 3
-.ic v(xdut.xanalog.r3p)=0 v(xdut.xanalog.r3n)=0 v(xdut.xanalog.xstage3.xcore.sump)=0
-.ic v(xdut.xanalog.xstage3.xcore.sumn)=0 v(xdut.xanalog.xstage3.xcore.top_ap)=0 v(xdut.xanalog.xstage3.xcore.top_an)=0
-.ic v(xdut.xanalog.xstage3.xcore.top_bp)=0 v(xdut.xanalog.xstage3.xcore.top_bn)=0 v(xdut.xanalog.xstage3.xcore.cs_ap)=0
-.ic v(xdut.xanalog.xstage3.xcore.cs_an)=0 v(xdut.xanalog.xstage3.xcore.cs_bp)=0 v(xdut.xanalog.xstage3.xcore.cs_bn)=0
-.ic v(xdut.xanalog.xstage3.xcore.cf_ap)=0 v(xdut.xanalog.xstage3.xcore.cf_an)=0 v(xdut.xanalog.xstage3.xcore.cf_bp)=0
-.ic v(xdut.xanalog.xstage3.xcore.cf_bn)=0 v(xdut.xanalog.xstage3.xcore.cmo_ap)=0 v(xdut.xanalog.xstage3.xcore.cmo_an)=0
-.ic v(xdut.xanalog.xstage3.xcore.cmo_bp)=0 v(xdut.xanalog.xstage3.xcore.cmo_bn)=0 v(xdut.xanalog.xstage3.xcore.cmc_ap)=0
-.ic v(xdut.xanalog.xstage3.xcore.cmc_an)=0 v(xdut.xanalog.xstage3.xcore.cmc_bp)=0 v(xdut.xanalog.xstage3.xcore.cmc_bn)=0
-.ic v(xdut.xanalog.xstage3.xcore.cmfb)=0 v(xdut.xanalog.xstage3.xcore.s1p)=0 v(xdut.xanalog.xstage3.xcore.s1n)=0
+.ic v(xdut.xanalog.r3p)={vdd} v(xdut.xanalog.r3n)={vdd} v(xdut.xanalog.xstage3.xcore.sump)={0.478 * vdd}
+.ic v(xdut.xanalog.xstage3.xcore.sumn)={0.478 * vdd} v(xdut.xanalog.xstage3.xcore.top_ap)={0.570 * vdd} v(xdut.xanalog.xstage3.xcore.top_an)={0.570 * vdd}
+.ic v(xdut.xanalog.xstage3.xcore.top_bp)={0.570 * vdd} v(xdut.xanalog.xstage3.xcore.top_bn)={0.570 * vdd} v(xdut.xanalog.xstage3.xcore.cs_ap)={0.914 * vdd}
+.ic v(xdut.xanalog.xstage3.xcore.cs_an)={0.914 * vdd} v(xdut.xanalog.xstage3.xcore.cs_bp)={0.914 * vdd} v(xdut.xanalog.xstage3.xcore.cs_bn)={0.914 * vdd}
+.ic v(xdut.xanalog.xstage3.xcore.cf_ap)={vdd} v(xdut.xanalog.xstage3.xcore.cf_an)={vdd} v(xdut.xanalog.xstage3.xcore.cf_bp)={vdd}
+.ic v(xdut.xanalog.xstage3.xcore.cf_bn)={vdd} v(xdut.xanalog.xstage3.xcore.cmo_ap)={0.937 * vdd} v(xdut.xanalog.xstage3.xcore.cmo_an)={0.937 * vdd}
+.ic v(xdut.xanalog.xstage3.xcore.cmo_bp)={0.937 * vdd} v(xdut.xanalog.xstage3.xcore.cmo_bn)={0.937 * vdd} v(xdut.xanalog.xstage3.xcore.cmc_ap)={vdd}
+.ic v(xdut.xanalog.xstage3.xcore.cmc_an)={vdd} v(xdut.xanalog.xstage3.xcore.cmc_bp)={vdd} v(xdut.xanalog.xstage3.xcore.cmc_bn)={vdd}
+.ic v(xdut.xanalog.xstage3.xcore.cmfb)={vdd} v(xdut.xanalog.xstage3.xcore.s1p)=0 v(xdut.xanalog.xstage3.xcore.s1n)=0
 * stage 4
-.ic v(xdut.xanalog.r4p)=0 v(xdut.xanalog.r4n)=0 v(xdut.xanalog.xstage4.xcore.sump)=0
-.ic v(xdut.xanalog.xstage4.xcore.sumn)=0 v(xdut.xanalog.xstage4.xcore.top_ap)=0 v(xdut.xanalog.xstage4.xcore.top_an)=0
-.ic v(xdut.xanalog.xstage4.xcore.top_bp)=0 v(xdut.xanalog.xstage4.xcore.top_bn)=0 v(xdut.xanalog.xstage4.xcore.cs_ap)=0
-.ic v(xdut.xanalog.xstage4.xcore.cs_an)=0 v(xdut.xanalog.xstage4.xcore.cs_bp)=0 v(xdut.xanalog.xstage4.xcore.cs_bn)=0
-.ic v(xdut.xanalog.xstage4.xcore.cf_ap)=0 v(xdut.xanalog.xstage4.xcore.cf_an)=0 v(xdut.xanalog.xstage4.xcore.cf_bp)=0
-.ic v(xdut.xanalog.xstage4.xcore.cf_bn)=0 v(xdut.xanalog.xstage4.xcore.cmo_ap)=0 v(xdut.xanalog.xstage4.xcore.cmo_an)=0
-.ic v(xdut.xanalog.xstage4.xcore.cmo_bp)=0 v(xdut.xanalog.xstage4.xcore.cmo_bn)=0 v(xdut.xanalog.xstage4.xcore.cmc_ap)=0
-.ic v(xdut.xanalog.xstage4.xcore.cmc_an)=0 v(xdut.xanalog.xstage4.xcore.cmc_bp)=0 v(xdut.xanalog.xstage4.xcore.cmc_bn)=0
-.ic v(xdut.xanalog.xstage4.xcore.cmfb)=0 v(xdut.xanalog.xstage4.xcore.s1p)=0 v(xdut.xanalog.xstage4.xcore.s1n)=0
+.ic v(xdut.xanalog.r4p)={vdd} v(xdut.xanalog.r4n)={vdd} v(xdut.xanalog.xstage4.xcore.sump)={0.478 * vdd}
+.ic v(xdut.xanalog.xstage4.xcore.sumn)={0.478 * vdd} v(xdut.xanalog.xstage4.xcore.top_ap)={0.570 * vdd} v(xdut.xanalog.xstage4.xcore.top_an)={0.570 * vdd}
+.ic v(xdut.xanalog.xstage4.xcore.top_bp)={0.570 * vdd} v(xdut.xanalog.xstage4.xcore.top_bn)={0.570 * vdd} v(xdut.xanalog.xstage4.xcore.cs_ap)={0.914 * vdd}
+.ic v(xdut.xanalog.xstage4.xcore.cs_an)={0.914 * vdd} v(xdut.xanalog.xstage4.xcore.cs_bp)={0.914 * vdd} v(xdut.xanalog.xstage4.xcore.cs_bn)={0.914 * vdd}
+.ic v(xdut.xanalog.xstage4.xcore.cf_ap)={vdd} v(xdut.xanalog.xstage4.xcore.cf_an)={vdd} v(xdut.xanalog.xstage4.xcore.cf_bp)={vdd}
+.ic v(xdut.xanalog.xstage4.xcore.cf_bn)={vdd} v(xdut.xanalog.xstage4.xcore.cmo_ap)={0.937 * vdd} v(xdut.xanalog.xstage4.xcore.cmo_an)={0.937 * vdd}
+.ic v(xdut.xanalog.xstage4.xcore.cmo_bp)={0.937 * vdd} v(xdut.xanalog.xstage4.xcore.cmo_bn)={0.937 * vdd} v(xdut.xanalog.xstage4.xcore.cmc_ap)={vdd}
+.ic v(xdut.xanalog.xstage4.xcore.cmc_an)={vdd} v(xdut.xanalog.xstage4.xcore.cmc_bp)={vdd} v(xdut.xanalog.xstage4.xcore.cmc_bn)={vdd}
+.ic v(xdut.xanalog.xstage4.xcore.cmfb)={vdd} v(xdut.xanalog.xstage4.xcore.s1p)=0 v(xdut.xanalog.xstage4.xcore.s1n)=0
 
 * stage 1
 sforce1   xdut.xanalog.r1p                     rail force 0 bench_switch

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -20 130 -20 {}
-L 4 -130 240 130 240 {}
-L 4 -130 -20 -130 240 {}
-L 4 130 -20 130 240 {}
+L 4 -130 260 130 260 {}
+L 4 -130 -20 -130 260 {}
+L 4 130 -20 130 260 {}
 T {@symname} -60 -50 0 0 0.3 0.3 {}
 T {@name} 135 -40 0 0 0.2 0.2 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=VDD dir=inout}
@@ -55,9 +55,12 @@ T {G1} 125 156 0 1 0.2 0.2 {}
 B 5 147.5 177.5 152.5 182.5 {name=G2 dir=out}
 L 4 130 180 150 180 {}
 T {G2} 125 176 0 1 0.2 0.2 {}
-B 5 147.5 197.5 152.5 202.5 {name=STROBE dir=out}
+B 5 147.5 197.5 152.5 202.5 {name=STROBE1 dir=out}
 L 4 130 200 150 200 {}
-T {STROBE} 125 196 0 1 0.2 0.2 {}
-B 5 147.5 217.5 152.5 222.5 {name=DCLK dir=out}
+T {STROBE1} 125 196 0 1 0.2 0.2 {}
+B 5 147.5 217.5 152.5 222.5 {name=STROBE2 dir=out}
 L 4 130 220 150 220 {}
-T {DCLK} 125 216 0 1 0.2 0.2 {}
+T {STROBE2} 125 216 0 1 0.2 0.2 {}
+B 5 147.5 237.5 152.5 242.5 {name=DCLK dir=out}
+L 4 130 240 150 240 {}
+T {DCLK} 125 236 0 1 0.2 0.2 {}

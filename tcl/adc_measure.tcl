@@ -341,3 +341,27 @@ proc ::adc::worst {values} {
     }
     return $result
 }
+
+# ------------------------------------------------------------------------------
+# Offset and gain from the end transitions
+# ------------------------------------------------------------------------------
+
+# First and last code transitions T1 and T63 of a ramp record: {low high}.
+proc ::adc::end_transitions {pairs} {
+    variable bits
+    set last [expr {(1 << $bits) - 1}]
+    set levels [transitions $pairs]
+    if {![dict exists $levels 1] || ![dict exists $levels $last]} {
+        error "the ramp does not reach both end transitions"
+    }
+    return [list [dict get $levels 1] [dict get $levels $last]]
+}
+
+# Errors of T1 and T63 in LSB against their ideal levels, one LSB inside
+# each end of full scale: {low high}.
+proc ::adc::end_errors {low high} {
+    variable lsb
+    variable fullscale
+    set ideal [expr {$fullscale / 2 - $lsb}]
+    return [list [expr {($low + $ideal) / $lsb}] [expr {($high - $ideal) / $lsb}]]
+}

@@ -4,7 +4,8 @@
 
 # Reads the run folders of a whole sign-off run and writes the table of
 # doc/simulation_time.md to standard output. Every bench must have a run at
-# the corner, or the script fails.
+# the corner, or the script fails. The CPU time is ngspice's own analysis
+# time, and the wall time is that of the longest run of a bench.
 
 set runs   [lindex $argv 0]
 set corner [lindex $argv 1]
@@ -104,39 +105,72 @@ proc simulated {deck} {
     return [expr {[lindex $stops 0] * $runs}]
 }
 
+proc cpu_seconds {log} {
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [read_file $log] -> cpu]} {
+        puts stderr "no analysis time in $log"
+        exit 1
+    }
+    return $cpu
+}
+
+# A bench is one run at the corner, or segments side by side, each in its own
+# folder below the corner. Segments add up in CPU and simulated time, and the
+# longest one sets the wall time.
 set rows {}
 foreach folder [lsort [glob -nocomplain -directory [file join $runs spec] -type d *]] {
     set bench [file tail $folder]
     set log [file join $folder $corner run.log]
     set deck [file join $folder $corner run.sp]
-    if {![file exists $log] || ![file exists $deck]} {
+    if {[file exists $log] && [file exists $deck]} {
+        set cpu [cpu_seconds $log]
+        lappend rows [list $bench $cpu [simulated [read_file $deck]] $cpu]
+        continue
+    }
+    set segments [lsort [glob -nocomplain [file join $folder $corner * run.log]]]
+    if {[llength $segments] == 0} {
         puts stderr "bench $bench has no run at $corner under $runs"
         exit 1
     }
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [read_file $log] -> cpu]} {
-        puts stderr "no analysis time in $log"
-        exit 1
+    set cpu 0.0
+    set time 0.0
+    set wall 0.0
+    foreach log $segments {
+        set deck [file join [file dirname $log] run.sp]
+        if {![file exists $deck]} {
+            puts stderr "no deck beside $log"
+            exit 1
+        }
+        set seconds [cpu_seconds $log]
+        set cpu [expr {$cpu + $seconds}]
+        set wall [expr {max($wall, $seconds)}]
+        set simulated [simulated [read_file $deck]]
+        if {$simulated eq ""} {
+            puts stderr "segment deck $deck has no transient"
+            exit 1
+        }
+        set time [expr {$time + $simulated}]
     }
-    lappend rows [list $bench $cpu [simulated [read_file $deck]]]
+    lappend rows [list "$bench ([llength $segments] segments)" $cpu $time $wall]
 }
 if {[llength $rows] == 0} {
     puts stderr "no bench runs at $corner under $runs"
     exit 1
 }
 
-puts "| Bench | CPU time (min) | Simulated time (us) | CPU-min per simulated us |"
-puts "|---|---|---|---|"
+puts "| Bench | CPU time (min) | Wall time (min) | Simulated time (us) | CPU-min per simulated us |"
+puts "|---|---|---|---|---|"
 set wholeCpu 0.0
 set wholeTime 0.0
 foreach row $rows {
-    lassign $row bench cpu time
+    lassign $row bench cpu time wall
     set minutes [expr {$cpu / 60.0}]
+    set wallMinutes [expr {$wall / 60.0}]
     if {$time eq ""} {
-        puts [format "| %s | %.2f | no transient | |" $bench $minutes]
+        puts [format "| %s | %.2f | %.2f | no transient | |" $bench $minutes $wallMinutes]
         continue
     }
-    puts [format "| %s | %.2f | %.3f | %.1f |" $bench $minutes [expr {$time * 1e6}] [expr {$minutes / ($time * 1e6)}]]
-    if {$bench in $whole} {
+    puts [format "| %s | %.2f | %.2f | %.3f | %.1f |" $bench $minutes $wallMinutes [expr {$time * 1e6}] [expr {$minutes / ($time * 1e6)}]]
+    if {[lindex $bench 0] in $whole} {
         set wholeCpu [expr {$wholeCpu + $minutes}]
         set wholeTime [expr {$wholeTime + $time * 1e6}]
     }
@@ -147,15 +181,12 @@ if {$wholeTime > 0} {
         $wholeCpu $wholeTime [expr {$wholeCpu / $wholeTime}]]
 }
 
-# Every run folder of the sign-off, all corners and mismatch samples
+# Every run folder of the sign-off, all corners, mismatch samples and segments
 set total 0.0
 set count 0
-foreach log [glob -nocomplain [file join $runs spec * * run.log]] {
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [read_file $log] -> cpu]} {
-        puts stderr "no analysis time in $log"
-        exit 1
-    }
-    set total [expr {$total + $cpu}]
+foreach log [concat [glob -nocomplain [file join $runs spec * * run.log]] \
+                    [glob -nocomplain [file join $runs spec * * * run.log]]] {
+    set total [expr {$total + [cpu_seconds $log]}]
     incr count
 }
 puts ""

@@ -280,6 +280,93 @@ test post-ramp "ramp figures are the worse path" -setup {
     removeDirectory ramp_case
 } -result {0 {{missing_codes = 1}} {{missing_codes_odd = 0}}}
 
+# ------------------------------------------------------------------------------
+# Segmented ramp
+# ------------------------------------------------------------------------------
+
+# Ideal transfer with T1 and T63 moved up by the given fractions of an LSB
+proc moved_ends {low high input} {
+    set code [adc::ideal_code $input]
+    set position [expr {($input + 0.6) / $adc::lsb}]
+    if {$code == 1 && $position < 1 + $low} {
+        return 0
+    }
+    if {$code == 63 && $position < 63 + $high} {
+        return 62
+    }
+    return $code
+}
+
+# One segment folder as ramp_segments.tcl leaves it: steps first - lead to
+# last, the deck's four edges before the first step, and latency edges after.
+proc write_segment {directory name origin increment first last lead latency transfer} {
+    set inputs {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend inputs [expr {$origin + ($first - $lead) * $increment}]
+    }
+    for {set step [expr {$first - $lead}]} {$step <= $last} {incr step} {
+        set level [expr {$origin + $step * $increment}]
+        lappend inputs $level $level
+    }
+    for {set k 0} {$k < $latency} {incr k} {
+        lappend inputs [lindex $inputs end]
+    }
+    set codes {}
+    for {set k 0} {$k < [llength $inputs]} {incr k} {
+        set source [expr {$k < $latency ? [lindex $inputs 0] : [lindex $inputs [expr {$k - $latency}]]}]
+        lappend codes [{*}$transfer $source]
+    }
+    file mkdir [file join $directory $name]
+    write_record [file join $directory $name ramp.txt] [record $inputs $codes]
+    return [list $name $origin $increment $first $last $lead]
+}
+
+proc segmented_ramp {directory transfer} {
+    set lsb $adc::lsb
+    set rows {}
+    lappend rows [write_segment $directory coarse_1 [expr {-0.6 + $lsb / 4}] [expr {$lsb / 2}] 0 63 2 2 $transfer]
+    lappend rows [write_segment $directory coarse_2 [expr {-0.6 + $lsb / 4}] [expr {$lsb / 2}] 64 127 2 2 $transfer]
+    lappend rows [write_segment $directory fine_low [expr {-0.6 + 0.3125 * $lsb}] [expr {$lsb / 8}] 0 11 2 2 $transfer]
+    lappend rows [write_segment $directory fine_high [expr {-0.6 + 62.3125 * $lsb}] [expr {$lsb / 8}] 0 11 2 2 $transfer]
+    set channel [open [file join $directory segments.txt] w]
+    puts $channel [join $rows "\n"]
+    close $channel
+}
+
+# Figures of a post output, rounded to 1e-4 against the rounding of the
+# record's text
+proc rounded {output pattern} {
+    set result {}
+    foreach {- name value} [regexp -all -inline -line "^($pattern) = (\\S+)\$" $output] {
+        lappend result $name [format %.4f [expr {round($value * 1e4) / 1e4}]]
+    }
+    return $result
+}
+
+test end-errors "end transitions in LSB against their ideal levels" -body {
+    lmap value [adc::end_errors -0.571875 0.6] {format %.3f $value}
+} -result {0.500 1.000}
+
+test post-ramp-segments "a segmented ramp is joined and its ends are found to 1/8 LSB" -setup {
+    set directory [makeDirectory segment_case]
+    segmented_ramp $directory {moved_ends 0 0}
+} -body {
+    lassign [run_post ramp $directory -latency 2] status output
+    list $status [rounded $output {overlap\w*|samples|missing_codes|inl_lsb|end_transition_lsb|offset_lsb|gain_error_lsb}]
+} -cleanup {
+    removeDirectory segment_case
+} -result {0 {overlap_samples 2.0000 overlap_code_errors 0.0000 samples 304.0000 missing_codes 0.0000 inl_lsb 0.0000 offset_lsb 0.0000 gain_error_lsb 0.0000 end_transition_lsb 0.0000}}
+
+test post-ramp-ends "moved end transitions give offset and gain error" -setup {
+    set directory [makeDirectory segment_ends_case]
+    segmented_ramp $directory {moved_ends 0.5 0.375}
+} -body {
+    lassign [run_post ramp $directory -latency 2] status output
+    list $status [rounded $output {t1_mv|t63_mv|end_transition_lsb|offset_lsb|gain_error_lsb}]
+} -cleanup {
+    removeDirectory segment_ends_case
+} -result {0 {t1_mv -571.9000 t63_mv 588.3000 offset_lsb 0.4375 gain_error_lsb -0.1250 end_transition_lsb 0.5000}}
+
 # Record with a pd column: PD high for edges below 2 and from 8 to 9.
 proc wake_record {codes} {
     set table [record [lrepeat [llength $codes] [expr {11.5 * $adc::lsb}]] $codes]
@@ -434,7 +521,8 @@ test post-wake-wrong "wrong codes after each release are counted, zeros are not"
 # ones, path B the reverse. Each sample is {source slope held d residue}:
 # the source at its early-phase fall (edge + 0.1 ns), its slope in V/s, the
 # held voltage, the decision and the residue at the end of amplification.
-proc residue_record {samples} {
+# Stage 2 holds each residue less kick, from its own early-phase fall.
+proc residue_record {samples {kick 0.0}} {
     set period 10e-9
     set count [llength $samples]
     set rows {}
@@ -478,9 +566,11 @@ proc residue_record {samples} {
         set residue [lindex $samples [expr {min(max($amplified, 0), $count - 1)}] 4]
         set dh [expr {$d == 2 ? 1.8 : 0.0}]
         set dl [expr {$d >= 1 ? 1.8 : 0.0}]
-        lappend rows [list $t $clk $vin $residue $helda $heldb $p1h $p2h $p1eh $p2eh $dh $dl]
+        set held2 [expr {$residue - $kick}]
+        lappend rows [list $t $clk $vin $residue $helda $heldb $p1h $p2h $p1eh $p2eh $dh $dl \
+            $held2 $held2 [expr {1.8 - $p1eh}] [expr {1.8 - $p2eh}]]
     }
-    return [dict create names {time clk vin res helda heldb p1h p2h p1eh p2eh dh dl} rows $rows]
+    return [dict create names {time clk vin res helda heldb p1h p2h p1eh p2eh dh dl held2a held2b p1ebr p2ebr} rows $rows]
 }
 
 # Samples with a lag per path and residue errors in volts. Path A takes the
@@ -534,6 +624,16 @@ test post-residue-decision "a decision outside the redundancy is counted" -setup
 } -cleanup {
     removeDirectory residue_decision_case
 } -result {0 {{decision_errors = 1}}}
+
+test post-residue-held "settling is judged on the voltage stage 2 holds" -setup {
+    set directory [makeDirectory residue_held_case]
+    write_record [file join $directory residue.txt] [residue_record [residue_samples 0 0 0 0] 0.006]
+} -body {
+    lassign [run_post residue $directory] status output
+    list $status [regexp -all -inline -line {^(?:output_)?settling_\w* = .*$} $output]
+} -cleanup {
+    removeDirectory residue_held_case
+} -result {0 {{settling_a_pct = 0.5} {output_settling_a_pct = 0} {settling_b_pct = 0.5} {output_settling_b_pct = 0}}}
 
 test post-residue-missing-phase "a record without the early phases fails" -setup {
     set directory [makeDirectory residue_phase_case]

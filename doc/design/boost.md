@@ -112,6 +112,17 @@ The stress figure is the largest over time of three groups. The first is probe s
 
 The enable delay is taken after each of eight CLK edges on the path whose enable is on 8 ns later, from the last instant that enable was below half of VB. Any other enable of the same path that rises above 0.4 V in that window counts as a glitch (enable_glitch_ns). The DAC gap is measured on the same path: the later of its input NMOS gate falling through 0.4 V and its input PMOS gate rising through VDD - 0.4 V, against the earlier of the first enable rising through 0.4 V and the first complement falling through VDD - 0.4 V, glitches included.
 
+The bench forces a time point every 25 ps from 0.6 to 2.8 ns after each CLK rising edge, where the boosted early phases, both strobes and the windows cross (source vfine, a PWL that repeats every period). Elsewhere the maximum step stays at 150 ps. The CPU time at tt rose from 127 s to 189 s. The figures read on these points are given below for the former clockgen with one STROBE (scratch copies /tmp/strobe/old_tt and old_ff of the sign-off decks) and for the present clockgen with STROBE1 and STROBE2 (runs build/signoff/strobe_boost_tt, strobe_boost_ss and strobe_boost_ff). The 150 ps step alone read 5.0, 4.1 and 4.8 ps of skew, 2.342, 3.465 and 1.861 ns of enable delay and 2.079 V of stress at ff with the former clockgen (runs strobe_before_CORNER).
+
+| Figure | Former, tt | Former, ff | Present, tt | Present, ss | Present, ff |
+|---|---|---|---|---|---|
+| skew_boost_ps | 5.8 | 5.0 | 6.4 | 1.3 | 4.3 |
+| enable_delay_ns | 2.316 | 1.855 | 2.320 | 3.452 | 1.857 |
+| dac_gap_ns | 0.1121 | 0.0623 | 0.1090 | 0.0506 | 0.0623 |
+| stress_max_v | 1.935 | 2.081 | 1.935 | 1.899 | 2.081 |
+
+The time points raise the ff stress reading by 2 mV and lower dac_gap_ns at ff by 7 ps, with the same cells, because the 150 ps step stepped over the stress peak and the crossings of the gap. The 150 ps step did not over-read the skew in this bench, and the present cells read 6.2 ps at tt with the 150 ps step alone (/tmp/strobe/sk_nofine.sp). On the same time points the present cells read 0.6 ps more nominal skew, 4 ps more enable delay and 3 ps less DAC gap at tt than the former cells (0.7 ps less skew, 2 ps more delay and the same gap at ff). With mismatch at tt (`--samples 3 -j 2`, run build/signoff/strobe_boost_mm) the skew reads 17.7, 9.0 and 3.8 ps for seeds 1 to 3, against 23.2, 9.0 and 8.3 ps with the former cells at the 150 ps step. The 4 ps of enable delay at tt is the supply current of the strobe tapers in the 0.2 ohm of the bench supply: with ISA1 to ISB3 on a separate ideal supply the enable read 2.317 ns (/tmp/strobe/iso_tt). The skew and gap changes stayed the same there and with the strobe loads removed (/tmp/strobe/noload_tt), and their cause was not traced. Both strobes now switch within 0.6 ns of the boosted early fall, where the former STROBE switched 0.6 to 0.9 ns before it. The strobe figures are explained in doc/design/clockgen.md section 4.3.
+
 ## 6 Design notes
 
 Each attempt below was run with scratch copies of benches/boost.sp under the corner header of a sign-off run, unless a sign-off command is named.

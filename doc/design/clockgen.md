@@ -6,7 +6,7 @@ CLK enters a NAND gate with the enable EN (NCK), so the clock stops at the first
 
 EN is the output of a falling-edge flip-flop (TSM, NSM, ISMF, TSMF as master, TSS, NEN, ISSF, TSSF as slave) whose data input is PDBD, the complement of PD delayed by four long-L inverters. The flip-flop is clocked by CN = NOR(CLK, HOLD), where HOLD = NOR(PDB, EN) is high only once the cell has stopped in power-down. EN therefore rises and falls only just after a CLK falling edge, half a period before the next rising edge, and both the PD release and the PD entry are synchronous to CLK:
 
-- After a release, the first CK edge is a CLK rising edge, so the first STROBE and DCLK edges are CLK edges and the first phase is a whole P1.
+- After a release, the first CK edge is a CLK rising edge, so the first STROBE1, STROBE2 and DCLK edges are CLK edges and the first phase is a whole P1.
 - After an entry, CK completes its high phase, the running phase ends about 1 ns after the CLK falling edge, far from any other edge, and every output then rests with the complements high.
 
 While the cell is stopped, HOLD keeps CN low, so CLK toggles only the gates of NCK and NCN and draws no supply current. When PD falls with CLK low, CN rises at once, because the clock gate opens before any CLK edge. This edge is harmless because PDBD is still low for about 0.5 ns, so the flip-flop samples a zero and EN rises at the next real CLK falling edge.
@@ -17,7 +17,7 @@ At each rising edge of CK a NOR gate (NK) makes a kill pulse K, high until a fiv
 
 Each late phase is the OR of its early phase and a copy of it delayed by two long-L inverters (IED), so the late phase rises with the early one and falls about 0.2 ns after it. The early path has two plain inverters (IEA, IEB) in place of the OR gate, so both reach their drivers at the same depth. The phase outputs drive the boost cell's inputs, the SA and SB inputs of the four stage_logic cells (P1 and P2 only) and wire, about 0.1 pF each. Every true output has a two-stage driver and every complement a three-stage driver from the same node, and the P1E and P2E drivers are identical.
 
-The decision window of the path that amplifies in P1 is G1 = P1 and CKD and KB. It opens when P1 rises, closes when CKD falls in the middle of the period, and the kill pulse holds it shut across the next CLK edge until the phase has fallen. G2 is the same with P2. STROBE is CKB through four long-L inverters and a three-stage taper. Its rising edge comes 27 to 43 ps before the fall of the early phase, which is the sampling instant. DCLK is CKB through a small three-stage buffer.
+The decision window of the path that amplifies in P1 is G1 = P1 and CKD and KB. It opens when P1 rises, closes when CKD falls in the middle of the period, and the kill pulse holds it shut across the next CLK edge until the phase has fallen. G2 is the same with P2. The comparators are strobed from two nets, both made from CKB by long-L inverters and a three-stage taper (section 1.2). DCLK is CKB through a small three-stage buffer.
 
 ### 1.1 Leakage in power-down
 
@@ -36,6 +36,12 @@ In power-down every true output is low and every complement high. An off pfet_01
 
 The hvt device keeps 64 % of the drive of pfet_01v8 at ss, so the pull-ups that it replaces were widened by about 1.5 times. The delay chains keep pfet_01v8 at L = 0.25 to 0.5 um, whose leakage is even lower. Every edge that sets a sampling instant (CLK rising to P1E or P2E falling) runs through pull-ups of nodes that are high in power-down, except K, which is shared by both phases, so the hvt devices add no skew between the paths. A header on a switched rail was not needed.
 
+### 1.2 Strobes
+
+The sampling instant is the fall of the boosted early phase (P1EH or P2EH) at the switches, not the rail-level P1E or P2E, because the boost cell adds 0.56 ns (ff) to 0.84 ns (ss) after the rail-level fall. STROBE1 strobes the two comparators of stage 1, which see the converter input directly, so it rises close to that instant. STROBE2 strobes the comparators of stages 2 to 4 and the flash, whose inputs are the residues that the next stage samples. It must rise after the boosted early phase has fallen, because their kickback would otherwise be sampled with the residue.
+
+CKB passes four inverters at L = 0.25 um, two at L = 0.5 um and two at L = 0.35 um (ISD1 to ISD8). SD8 drives the stage-1 taper (ISA1 to ISA3) for about 0.1 pF, and two more inverters at L = 0.6 um (ISE1, ISE2) with the former 0.4 pF taper (ISB1 to ISB3) for STROBE2. Each strobe falls after the CLK falling edge with about its own rising delay, and the comparators' SR latches hold the decisions through the reset. Both strobes are low in PD.
+
 ## 2 Ports
 
 The ports are listed below in symbol order.
@@ -47,7 +53,8 @@ The ports are listed below in symbol order.
 | clockgen | P1, P1B, P2, P2B | output | Late phases and complements |
 | clockgen | P1E, P1EB, P2E, P2EB | output | Early phases and complements |
 | clockgen | G1, G2 | output | Decision windows of the path that amplifies in P1 and in P2 |
-| clockgen | STROBE | output | Comparator clock, rises at each CLK rising edge |
+| clockgen | STROBE1 | output | Stage-1 comparator clock, rises near the boosted early-phase fall |
+| clockgen | STROBE2 | output | Comparator clock of stages 2 to 4 and the flash, rises after the boosted early-phase fall |
 | clockgen | DCLK | output | DEC clock, CLK after the synchronized gate |
 | stage_logic | VDD, VSS | supply | 1.8 V and ground |
 | stage_logic | CH, CL | input | OUTP of the comparators at +Vref/4 and -Vref/4 |
@@ -78,7 +85,10 @@ The clockgen devices are listed below by group, with NMOS and PMOS widths. Every
 | True phase drivers | IP1x1, IP1x2 (P1, P2, P1E, P2E) | 1/2, 3/14 hvt | 0.1 pF, rise 0.24 ns and fall 0.20 ns at ss |
 | Complement drivers | IPxB1 to IPxB3 | 0.42/0.84, 1/3 hvt, 3/10 | 0.1 pF, rise 0.24 ns and fall 0.19 ns at ss |
 | Windows | NG1, NG2, IG1, IG2 | 1/1, 2/6 hvt | Four stage_logic cells and wire, 0.1 pF |
-| Strobe | ISD1 to ISD4, IST1 to IST3 | 0.42/0.84 L = 0.25, then 1.5/4 hvt, 5/10, 15/40 hvt | Eleven comparators and wire, 0.4 pF (each comparator's CLK input is about 30 fF) |
+| Strobe delay | ISD1 to ISD8 | 0.42/0.84, L = 0.25 (four), 0.5 (two), 0.35 (two) | STROBE1 near the boosted early-phase fall at every corner |
+| Stage-1 strobe taper | ISA1 to ISA3 | 0.42/1 hvt, 1.5/3, 5/12 hvt | Two comparators and wire, 0.1 pF (each comparator's CLK input is about 30 fF) |
+| Later strobe delay | ISE1, ISE2 | 0.42/0.84, L = 0.6 | STROBE2 at least 0.1 ns after the boosted fall at ff |
+| Later strobe taper | ISB1 to ISB3 | 1.5/4 hvt, 5/10, 15/40 hvt | Nine comparators and wire, 0.32 pF |
 | DEC clock | IDC1 to IDC3 | 0.42/0.84 hvt, 0.5/1, 1/3 hvt | One DEC input and wire |
 
 The stage_logic devices are listed below.
@@ -94,36 +104,36 @@ The stage_logic devices are listed below.
 
 ## 4 Results
 
-The clock figures come from `signoff sim signoff/snepa.toml clocks --corner CORNER`, which runs benches/clocks.sp on the schematic. The bench drives CLK through 50 ohm with 100 ps edges, PD through 1 kohm with 1 ns edges and VDD through 0.2 ohm. Each phase net and complement and each window is loaded with 0.1 pF of cap_mim_m3_1, STROBE with 0.4 pF and DCLK with 20 fF. Two copies of the cell run in one record:
+The clock figures come from `signoff sim signoff/snepa.toml clocks --corner CORNER`, which runs benches/clocks.sp on the schematic. The bench drives CLK through 50 ohm with 100 ps edges, PD through 1 kohm with 1 ns edges and VDD through 0.2 ohm. Each phase net and complement and each window is loaded with 0.1 pF of cap_mim_m3_1, STROBE1 with 0.1 pF, STROBE2 with 0.32 pF and DCLK with 20 fF. Two copies of the cell run in one record:
 
 - Copy A starts in power-down with CLK running, is released 3.4 ns into a CLK high phase, runs six cycles of each phase and re-enters power-down 0.75 ns after a CLK rising edge, inside the kill pulse.
 - Copy B is released 0.3 ns before a CLK falling edge. Its CLK then stops high and PD rises, so only the backup clear can stop it.
 
-Gaps are measured at 10 % of VDD, delays at half VDD. The table is from `signoff sim signoff/snepa.toml clocks --corner CORNER` with STROBE at 0.4 pF. With 0.3 pF, before the comparator grew, strobe_sample_ps read 43.2, 33.2 and 26.8 ps and supply_ma 0.149, 0.143 and 0.158 mA, and every other figure was the same within 1 %.
+Gaps are measured at 10 % of VDD, delays at half VDD. The table is from `signoff sim signoff/snepa.toml clocks --corner CORNER`. The figures are from the present cell (runs build/signoff/strobe_clocks_tt, strobe_clocks_ss and strobe_clocks_ff). With the single STROBE of 0.4 pF, supply_ma read 0.160, 0.154 and 0.168 mA, backup_clear_ns 39.2, 55.5 and 31.5 ns and pd_current_ua 0.0081 at ff, and every other figure was the same within 1 %.
 
 | Figure | tt | ss | ff | Meaning |
 |---|---|---|---|---|
 | nonoverlap_ns | 0.615 | 0.956 | 0.459 | Smallest gap from a late phase falling to either phase of the other path rising |
 | early_late_ns | 0.179 | 0.274 | 0.137 | Smallest delay from an early phase falling to its late phase falling |
 | skew_ps | 1.4 | 0.9 | 1.24 | Largest difference between the P1E and P2E falling delays from their CLK edges |
-| strobe_sample_ps | 24 | 3.4 | 12 | Largest distance between STROBE rising and the early phase falling (STROBE leads) |
+| strobe1_clk_ns, strobe2_clk_ns | 1.126, 1.595 | 1.665, 2.319 | 0.885, 1.289 | CLK rising to STROBE1 and STROBE2 rising. The clocks bench has no boost cell, so these are not judged here (section 4.3). |
 | window_ok | 1 | 1 | 1 | G1 and G2 stay below 10 % of VDD from 1 ns before to 0.3 ns after every CLK edge |
 | first_phase | 1 | 1 | 1 | P1 rises before P2 after both releases |
-| first_strobe_ok | 1 | 1 | 1 | After both releases no output moves before a CLK rising edge, the first STROBE rise follows that edge by the steady strobe delay within 50 ps, and the first P1 is as wide as a steady one within 50 ps |
+| first_strobe_ok | 1 | 1 | 1 | After both releases no output moves before a CLK rising edge, the first STROBE1 and STROBE2 rises follow that edge by their steady delays within 50 ps, and the first P1 is as wide as a steady one within 50 ps |
 | pd_quiet | 1 | 1 | 1 | No output moves while PD is high before the releases, every excursion after each entry is full-swing and at least 1 ns wide, and every output rests at its PD level from one period after the entry (copy A) or 100 ns after it (copy B) |
 | release_a_to_p1_ns | 14.8 | 15.6 | 14.5 | Copy A, PD falling to P1 rising, both at half VDD |
 | release_b_to_p1_ns | 26.9 | 27.7 | 26.6 | Copy B, the same. The CLK fall 0.3 ns after the release samples PDBD still low, so EN waits one period. |
-| backup_clear_ns | 39.2 | 55.5 | 31.5 | Copy B, PD rising to STROBE falling with CLK stopped high |
+| backup_clear_ns | 40.3 | 57.1 | 32.3 | Copy B, PD rising to STROBE2 falling with CLK stopped high |
 | p1e_rise_ns, p1e_fall_ns | 0.141, 0.160 | 0.241, 0.202 | 0.112, 0.132 | P1E edges, 10 to 90 % |
 | p1eb_rise_ns, p1eb_fall_ns | 0.149, 0.151 | 0.236, 0.191 | 0.113, 0.125 | P1EB edges, 10 to 90 % |
-| supply_ma | 0.160 | 0.154 | 0.168 | Average supply current of copy A running |
-| pd_current_ua | 0.00053 | 0.00062 | 0.0081 | Average supply current of copy A in power-down with CLK running, over two periods |
+| supply_ma | 0.171 | 0.164 | 0.181 | Average supply current of copy A running |
+| pd_current_ua | 0.00055 | 0.00063 | 0.0084 | Average supply current of copy A in power-down with CLK running, over two periods |
 
 The bench takes 44.8 s (tt), 46.7 s (ss) and 48.9 s (ff) of CPU time, measured with /usr/bin/time around `signoff sim`.
 
-An operating point of one clockgen at ff, 85 C with PD high gives 4.2 nA of supply current with CLK low and with CLK high (scratch deck /tmp/clock/lk_0.sp). The largest single current is 0.46 nA, the off NMOS of IST2. The earlier cell, loaded and driven the same way in the same bench, drew 20.5 uA at ff (0.134 uA at tt) and gave first_strobe_ok = 0 at tt, because copy A's first STROBE rose as PD fell.
+An operating point of one clockgen at ff, 85 C with PD high gives 4.2 nA of supply current with CLK low and with CLK high (scratch deck /tmp/clock/lk_0.sp). The largest single current was 0.46 nA, the off NMOS of the middle stage of the single strobe taper, which is now ISB2. The earlier cell, loaded and driven the same way in the same bench, drew 20.5 uA at ff (0.134 uA at tt) and gave first_strobe_ok = 0 at tt, because copy A's first STROBE rose as PD fell.
 
-The bench was also run once at the crossings below, outside CI, with `signoff sim signoff/snepa.toml clocks --corner C --at temp=T --at vdd=V`. Every flag was 1 at each crossing, and strobe_sample_ps stayed within 22 to 50 ps.
+The bench was also run once at the crossings below, outside CI, with `signoff sim signoff/snepa.toml clocks --corner C --at temp=T --at vdd=V`. Every flag was 1 at each crossing.
 
 | Crossing | nonoverlap_ns | skew_ps | backup_clear_ns | pd_current_ua |
 |---|---|---|---|---|
@@ -140,11 +150,43 @@ The rows below judge the figures, in addition to nonoverlap, sampling_skew, deci
 | Row | Figure | Limit |
 |---|---|---|
 | first_strobe | clocks.first_strobe_ok | at least 1 |
+| strobe_stage1 | boost.strobe1_offset_ns | at most 0.5 ns |
+| strobe_later_stages | boost.strobe2_delay_ns | at least 0.1 ns |
 | clocks_pd_current | clocks.pd_current_ua | at most 0.5 uA |
 
 ### 4.2 Timing of a release
 
 The time from PD falling to the first phase depends only on the CLK phase at the release. EN rises at the first CLK falling edge that finds PDBD high, and CK half a period later, so P1 rises 0.5 to 1.5 periods plus about 1.2 ns after PD. A release less than about 0.5 ns before a CLK fall waits one period more (release_b_to_p1_ns). The worst case, about 28 ns at ss, is small against the 0.5 us wake-up budget. The first sample is taken at the second CK edge after the release, when the first P1 ends. doc/design/dec.md gives the DEC's count from the same edges.
+
+### 4.3 Strobe timing
+
+The strobes are timed in benches/boost.sp, which holds clockgen, boost and one stage_logic with the converter's loads (STROBE1 0.1 pF, STROBE2 0.32 pF). After each of ten CLK edges once VB has settled, the bench takes the fall of the boosted early phase through half of VB and the rise of each strobe and window through half of VDD. The table below gives the figures from `signoff sim signoff/snepa.toml boost --corner CORNER --samples 0 -j 1` (runs build/signoff/strobe_boost_tt, strobe_boost_ss and strobe_boost_ff). The times after CLK add those figures to the boosted fall, which was read in scratch copies of the same bench at the same corners (/tmp/strobe/a_*.log and b_*.log).
+
+| Figure | tt | ss | ff | Meaning |
+|---|---|---|---|---|
+| Boosted early fall | 1.283 | 1.736 | 1.068 | ns after CLK, the sampling instant |
+| STROBE1 rise | 1.122 | 1.641 | 0.888 | ns after CLK |
+| STROBE2 rise | 1.593 | 2.299 | 1.293 | ns after CLK |
+| Window rise | 1.688 | 2.512 | 1.337 | ns after CLK, the window of the path that starts to amplify |
+| strobe1_offset_ns | 0.161 | 0.095 | 0.180 | Largest distance of STROBE1 from the boosted fall, STROBE1 leads at every corner |
+| strobe2_delay_ns | 0.310 | 0.563 | 0.225 | Smallest delay of STROBE2 after the boosted fall |
+| strobe2_window_ns | 0.095 | 0.213 | 0.044 | Window rise less STROBE2 rise |
+
+Under mismatch at tt (seeds 1 to 3, run build/signoff/strobe_boost_mm) strobe1_offset_ns lies within 0.140 to 0.179 ns and strobe2_delay_ns within 0.299 to 0.334 ns. With the former single STROBE the boosted fall came 0.706 ns (tt) and 0.90 ns (ss) after it in the same bench. STROBE1 leads the boosted fall by 0.10 to 0.18 ns, because the held instant lies ahead of the half-VB crossing by the switch turn-off and the input tracking lag. At ss the residue bench reads a tracking lag of 0.21 ns (lag_a_ps), which puts the held instant 0.11 ns before STROBE1 there, about 12 mV at the 29 MHz full-scale slope. The long-L chain slows more at ss, -40 C than the boost path, so STROBE2 is sized at ff, where it has the least margin.
+
+A comparator decides 0.39 to 0.72 ns (ff to ss) after its strobe, so the decisions of stages 2 to 4 and the flash now reach their stage_logic latch after the window has opened, by about 0.40 ns at tt, 0.51 ns at ss and 0.35 ns at ff, and each DAC enable of those stages moves later by as much. The dac_enable_delay row, whose bench drives the decisions 0.2 ns after CLK, does not see this. Stage 1 still decides before its window opens, by 0.08 ns (tt), 0.15 ns (ss) and 0.06 ns (ff).
+
+The kick is gone from the residue that stage 2 holds. In the residue bench at ss, stage 2's held voltage at the fall of its boosted early phase was compared with the stage-1 output 0.1 ns before the CLK edge (/tmp/strobe/held2.py on residue.txt). With the single STROBE, stage 2 held 10.0 to 10.1 mV less than every full-scale residue of 578.7 mV, and 3.9 to 5.4 mV less than the residues of 239 and 300 mV (run build/signoff/bench_residue_before_ss). With STROBE2 it holds within 0.2 mV of every residue, sine samples included (run build/signoff/strobe_residue_ss, settling_a_pct 0.193 and settling_b_pct 0.197 on the held charge).
+
+The rows strobe_stage1 and strobe_later_stages read the convert bench, which has the converter's own switch load on P1EH and P2EH and the real comparators on both strobes. The boost bench loads each early phase with a MIM of 10 by 10 um for four stages, and its boosted fall comes 0.22 ns (tt), 0.29 ns (ss) and 0.15 ns (ff) later than in the converter. The boost bench still prints its strobe figures, without a row. In scratch copies of benches/convert.sp that saved the phase nets (/tmp/strobe_conv/cs_tt, cs_ss and cs_ff), the figures were as follows.
+
+| Figure | tt | ss | ff | Meaning |
+|---|---|---|---|---|
+| Boosted early fall | 1.062 | 1.45 | 0.918 | ns after CLK |
+| STROBE1 against the fall | +0.055 | +0.17 | -0.030 | ns, positive when STROBE1 is later |
+| STROBE2 against the fall | +0.53 | +0.83 | +0.38 | ns |
+
+The convert bench at ss with its own measurement gave strobe1_offset_ns = 0.195 and strobe2_delay_ns = 0.829 over 16 edges (run build/signoff/convert_strobe_ss), with no code error.
 
 ## 5 Stage logic
 
@@ -167,9 +209,12 @@ The attempts and the failures met are listed below. Runs named /tmp/clock/... we
 | Entry checks with `meas ... when` that could find nothing | `signoff sim` refused every figure ("the measure ton found nothing") | A failed measure invalidates the record, so every `when` is now guarded by a max or min over its window. |
 | Entry check starting at the PD half-VDD time | At ss a STROBE crossing inside the time step that held td was not found | The checks start on the PD sources' PWL corners, which are time points. |
 | Early chain behind E1 widened (IEB n 3 p 4 hvt, IP1EB1 3/1, IP1EB2 4/4 hvt, IP1EB3 20/4), with ML1En2 6/0.5 and MA1Ep 10/0.8 in boost | sampled_skew 14.6, 7.0 and 7.8 ps, boost dac_gap_ns 0.1124 against 0.1158 at tt (run clock_boost_a4) | IE1n and IE2n, which also time the late phase, carry most of seed 1. Reverted, doc/design/boost.md section 6.1 has the sensitivities. |
+| Strobe chain ISD5 to ISD8 all at L = 0.5 um, ISE1 and ISE2 at L = 0.5 um | STROBE1 -0.004, +0.119 and -0.051 ns and STROBE2 +0.366, +0.626 and +0.273 ns from the boosted fall at tt, ss and ff (/tmp/strobe/a_*.log) | The long-L stages slow more at ss, -40 C than the boost path, so STROBE2 came 0.63 ns late at ss and cut into the window. ISD7 and ISD8 were shortened to L = 0.35 um. |
+| ISD7 and ISD8 at L = 0.35 um, ISE1 and ISE2 at L = 0.5 um | STROBE1 -0.161 and -0.180 ns, STROBE2 +0.203 and +0.134 ns at tt and ff (/tmp/strobe/b_*.log) | STROBE2 kept only 34 ps above the 0.1 ns row at ff. ISE1 and ISE2 were lengthened to L = 0.6 um (section 4.3). |
 
 ## 7 Open items
 
+- The decisions of stages 2 to 4 and the flash reach stage_logic 0.35 to 0.51 ns after their window opens (section 4.3), so their DAC enables start that much later than dac_enable_delay shows. A decision taken after the boosted fall cannot reach the latch before the window opens with a comparator that takes 0.39 to 0.72 ns, so the enable of those stages is set by STROBE2 and the comparator. The residue bench holds stage 1 and stage 2 only, so the settling of stages 2 to 4 under this later enable is not judged yet.
 - The bench loads the phase nets with 0.1 pF of MIM. The real load is the boost cell's inputs, four SA/SB inputs and wire, to be checked once the boost cell is final.
 - With PD held low from the start of a record and no initial condition, the operating point leaves the release flip-flop in a corner-dependent state (EN high at tt and ff, low at ss, where the cell then starts one period later). The divider's Q settles at 0.98 V at ff, which was already the case before. Benches that hold PD low from the start should set EN, SS, SM, Q and RUN with .ic or release PD inside the record.
 - The DAC enables are ready about 1.85 ns after the CLK edge at tt and 2.7 ns at ss, later than the 1 ns and 2.1 ns assumed in the settling budget. These figures were measured with the earlier drivers and 1 pF loads.

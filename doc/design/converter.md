@@ -16,14 +16,14 @@ Phase, strobe and residue nets between the blocks carry estimated wire loads, li
 
 ## 2 Benches
 
-Every converter bench feeds the input, references and CLK through 50 ohm, PD through 1 kohm and VDD through 0.2 ohm, and reads the code at each CLK rising edge, mid-way between code updates. A code belongs to the input sampled six edges earlier. The measurement code is tcl/adc_measure.tcl, run by tcl/post.tcl after each deck.
+Every converter bench feeds the input, references and CLK through 50 ohm, PD through 1 kohm and VDD through 0.2 ohm, and reads the code at each CLK rising edge, mid-way between code updates. A code belongs to the input sampled six edges earlier. The measurement code is tcl/adc_measure.tcl, run by tcl/post.tcl after each deck. The ramp bench is a command bench, tcl/ramp_segments.tcl, which runs benches/ramp.sp as segments and then calls tcl/post.tcl.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
 | convert | Eight mid-bin levels (codes 3, 60, 20, 43, 12, 51, 28, 35), two samples each | code_error_lsb, power_mw |
-| ramp | 136 steps of half an LSB from 1.75 LSB below to 1.75 LSB above full scale, each held for two samples | inl_lsb, missing_codes, per path, r4_cm_dip_mv |
-| residue | Bias, clockgen, boost, stage 1 with stage 2 as load. Full-scale alternation, d = 1 residues after full-scale ones on both paths, then a 29 MHz sine whose samples sit within 30 degrees of its zero crossings. Each residue is judged against the charge held on Cs and Cf at the fall of the path's early phase and the stage's own decision. | settling_a_pct, settling_b_pct, lag_a_ps, lag_b_ps, lag_mismatch_ps, decision_errors |
-| wake | Code 43 at mid-bin, two power-down releases in one record, the first with CLK low and the floating nodes at VSS, the second with CLK high and the nodes at VDD | wakeup_us, pd_code, wrong_codes (codes neither 0 nor within 1 LSB) |
+| ramp | 136 steps of half an LSB from 1.75 LSB below to 1.75 LSB above full scale and 12 steps of 1/8 LSB across each of T1 and T63, each held for two samples, run as five segments (section 6) | inl_lsb, missing_codes, per path, t1_mv, t63_mv, offset_lsb, gain_error_lsb, end_transition_lsb, r4_cm_dip_mv |
+| residue | Bias, clockgen, boost, stage 1 with stage 2 as load. Full-scale alternation, d = 1 residues after full-scale ones on both paths, then a 29 MHz sine whose samples sit within 30 degrees of its zero crossings. Each residue is read on the voltage that the same path of stage 2 holds once its top-plate switch is off, and judged against the charge held on Cs and Cf of stage 1 at the fall of the path's early phase and the stage's own decision (doc/design/mdac.md section 14.6). | settling_a_pct, settling_b_pct, output_settling_a_pct, output_settling_b_pct, held2_drift_mv, lag_a_ps, lag_b_ps, lag_mismatch_ps, decision_errors |
+| wake | Code 43 at mid-bin, two power-down releases in one record, the first with CLK low and the floating nodes where leakage holds them after a long power-down (section 7), the second with CLK high and the nodes at VDD | wakeup_us, pd_code, wrong_codes (codes neither 0 nor within 1 LSB) |
 | powerdown | PD high, CLK running | supply_ua, reference_ua |
 
 The convert, ramp and residue decks start VB at 2.2 V and the pump reservoir at 3.0 V with .ic, as after a wake-up, so their first samples are taken with running switches. The wake bench starts from zero and shows the start of the boosted rail. The decks keep ngspice's trtol at 7 with `set xtrtol=7`. The XSPICE bridges otherwise cut it to 1, which doubled the run time of the convert bench (7.3 to 3.3 minutes) with the same codes and a power figure within 0.05 %. The decks also use KLU and a 0.5 ns maximum step, except the residue bench, whose figure moved by about 1 mV at 0.5 ns and which keeps 50 ps.
@@ -108,9 +108,56 @@ Attempts 1 and 2 were operating points of the core alone and changed nothing in 
 - Seven of the 1.26 um pfet_01v8 transmission gates through which the decision latches of stage_logic take CH and CL are off in power-down with VDD on one side, and each passes 63 nA (device currents at the end of the scratch copy of pd_a3, stages 1, 2 and 4). Four comparators feed 64 or 127 nA of it through their output, and the rest comes from the latch node of stage 1's stage_logic into a low CL, about 0.44 uA in all. A comparator alone at the same node voltages draws under 1 nA. These gates have not been changed.
 - The row leaves out the DEC, whose leakage comes from the flow's power report with the model issue.
 
-## 6 Open items
+## 6 Ramp in segments
+
+The ramp bench runs benches/ramp.sp as five segments side by side, each its own ngspice run with one thread in its own folder below the corner's run folder. tcl/ramp_segments.tcl writes each segment deck from benches/ramp.sp at run time, so every edit of that deck reaches every segment. It sets the deck's origin, increment, first, last and lead parameters, puts $SIGNOFF_HEADER and $SIGNOFF_NETLIST ahead of the deck and inlines the SPICE levels with $ROOT replaced, as signoff does for a plain deck. ngspice would otherwise pass $ROOT unchanged to the DEC's d_cosim. The bench lists all eight leaf cells in `cell`, because $SIGNOFF_NETLIST holds only the cells named there. The driver fails when a segment exits with an error, prints an error line, or leaves no ramp.txt or r4_cm_dip_mv. It then runs tcl/post.tcl on the joined record. The segments are listed below.
+
+| Segment | Steps | Step size | Input range (V) |
+|---|---|---|---|
+| coarse_1 | 0 to 45 | 1/2 LSB | -0.6328 to -0.2109 |
+| coarse_2 | 46 to 91 | 1/2 LSB | -0.2016 to 0.2203 |
+| coarse_3 | 92 to 135 | 1/2 LSB | 0.2297 to 0.6328 |
+| fine_low | 0 to 11 | 1/8 LSB | -0.5941 to -0.5684 |
+| fine_high | 0 to 11 | 1/8 LSB | 0.5684 to 0.5941 |
+
+Every segment first runs three warm-up steps below its first step, so its record starts at the tenth CLK edge after the .ic start of VB and the pump, four edges later than the whole deck's record did. The last two warm-up steps of coarse_2 and coarse_3 repeat steps of the segment before. The post compares their codes path by path and prints overlap_samples and overlap_code_errors. At every corner run all 8 overlap samples gave the same codes. A sample's path is the parity of its CLK edge, which every segment shares because each starts from the same clock.
+
+The fine steps place the ideal T1 and T63 mid-way between two steps, and no transition falls where fine and coarse steps meet. A first trial with fine windows ending on the ideal T2 and T62 read 0.185 LSB of INL on an ideal-looking transfer, because T2 and T62 then fell in the unequal gap between the last fine and the first coarse step (run build/signoff/bench_ramp_tt_first). The post gives T1 and T63 per path and for both paths together, the offset as the mean of their errors and the gain error as the error of T63 - T1, in LSB against -0.58125 and +0.58125 V. The row end_transitions holds both within 0.5 LSB on either path.
+
+The ramp with the stage-2 to stage-4 and flash comparators on STROBE2 is listed below (runs build/signoff/bench_ramp_tt, _ss and _ff). At tt and ff every transition lies within the resolution of its steps of its ideal place, so the figures are zero to within rounding. At ss T1 and T63 each lie one fine step outside their ideal places, a gain error of +0.25 LSB.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| T1, T63 (mV) | -581.25, +581.25 | -583.59, +583.59 | -581.25, +581.25 |
+| offset_lsb | 0.000 | 0.000 | 0.000 |
+| gain_error_lsb | 0.000 | 0.250 | 0.000 |
+| end_transition_lsb | 0.000 | 0.125 | 0.000 |
+| inl_lsb | 0.000 | 0.121 | 0.000 |
+| missing_codes | 0 | 0 | 0 |
+| overlap_code_errors (of 8) | 0 | 0 | 0 |
+| r4_cm_dip_mv | 160.3 | 131.6 | 187.7 |
+
+The segments took 41.2, 46.8 and 50.9 CPU-min at tt, ss and ff over 6.65 simulated us, and the longest segment 11.2, 13.1 and 13.9 minutes, against 27.0 CPU-min and about 27 minutes for the whole deck at tt in doc/simulation_time.md. The machine was shared with other simulations during these runs, so these CPU figures may read high. The wall time of the ramp falls by half, while its CPU time rises by at least the 40 % of added simulated time, which leaves the 200 CPU-min budget of a whole run without margin. tcl/simulation_time.tcl adds up the segments of a bench and gives its wall time as that of the longest.
+
+## 7 Wake starting state
+
+The first release of the wake bench starts the stage nets that PD leaves floating where leakage holds them after a long power-down. The values were measured once at ff, 85 C and 1.98 V, the leakiest corner, in a scratch copy of the wake deck with PD high throughout, CLK held low, the bench-only switches open and every such net starting at 0 V (/tmp/bench/wakepd_1s, 1 s of power-down). At 5 ms the top plates still lay 0.26 to 0.40 V above their final values and at 100 ms 8 to 43 mV (runs /tmp/bench/wakepd_long and /tmp/bench/wakepd_100m), and they settled by 0.4 s. No net moved by more than 1 mV from 0.4 to 1 s, so the values at 1 s are used. The deck sets them as fractions of VDD, so that they follow the supply at the other corners. They are listed below.
+
+| Net | Stage 1 | Stage 2 | Stages 3 and 4 |
+|---|---|---|---|
+| Residue outputs, CMFB nodes cmc and cmfb | VDD | VDD | VDD |
+| Summing nodes sump, sumn | 0.986 V (0.498 VDD) | 0.986 V (0.498 VDD) | 0.947 V (0.478 VDD) |
+| Top plates | 1.246 V (0.629 VDD) | 1.246 V (0.629 VDD) | 1.128 V (0.570 VDD) |
+| Cs bottom plates | 1.260 V (0.637 VDD) | 1.818 V (0.918 VDD) | 1.811 V (0.914 VDD) |
+| Cf bottom plates, P and N side | 1.851 and 1.826 V (0.935 and 0.922 VDD) | VDD | VDD |
+| CMFB sense nodes cmo | 1.855 V (0.937 VDD) | 1.855 V | 1.855 V |
+| s1p, s1n | VSS | VSS | VSS |
+
+The second release still starts from every such net at VDD, pulled there by the bench-only switches. At tt the bench reads a wake-up time of 0.221 us from the first release and 0.212 us from the second, and no wrong code, as it did from VSS (run build/signoff/bench_wake_tt).
+
+## 8 Open items
 
 - The stage-1 residue carries the stage's static offset under mismatch, -3 to -17 mV over three seeds at tt, which the redundancy absorbs but which the sampled settling rows count (signoff/pending).
-- The d = 1 residues of the 29 MHz sine segment carry about 2.5 mV more error than the held d = 1 levels, and the last sine sample, 4 mV from the -Vref/4 threshold, about 4.6 mV at tt. The residues are settled at the end of the phase, so the error is static. A comparator that resolves late kicks the input while the path is still tracking, which fits the pattern, but this has not been measured.
+- The d = 1 residues of the 29 MHz sine segment carried about 2.5 mV more error than the held d = 1 levels on the former reading at the stage-1 output. With stages 2 to 4 and the flash on STROBE2 the worst residue of either path reads 0.18 to 0.20 % at tt and ss and 0.40 % (path B) at ff on the residue held by stage 2 (doc/design/mdac.md section 14.6). The remaining path B error at ff has not been traced.
 - STROBE is timed to clockgen's rail-level early phase (24 ps ahead of it at tt in the clocks bench), while the sampling instant is the boosted early phase, which falls 1.09 ns after the CLK edge at tt in the residue bench. The delay of the boost cell between the two has not been measured as a row. Each 0.1 ns of lead costs about 11 mV at the stage comparator at 29 MHz and full scale, inside the redundancy.
 - The DEC's power is not in power_mw, because d_cosim draws nothing.

@@ -40,7 +40,7 @@ Every NMOS gate of a transmission gate is driven to VB (2.1 to 2.3 V) by the boo
 
 ## 3 Device sizes
 
-The opamp devices of mdac are listed below. mdac_small has half the width of every device from M1 to M17, half of Cc and a longer nulling resistor. The bias devices MB1 to MB11, the servo MC1 to MC5 and CRC are the same in both cells, and mdac_small has four output units per device instead of eight. Every length and width is in um.
+The opamp devices of mdac are listed below. mdac_small has half the width of every device from M1 to M17, a smaller Cc and a longer nulling resistor. The bias devices MB1 to MB11, the servo MC1 to MC5 and CRC are the same in both cells, and mdac_small has four output units per device instead of eight. Every length and width is in um.
 
 | Device | Type | W / L | Current at tt | Reason |
 |---|---|---|---|---|
@@ -63,8 +63,8 @@ The opamp devices of mdac are listed below. mdac_small has half the width of eve
 | M10 to M13 | nfet_01v8 | 4.9 / 0.9 | 45 uA | Split sinks that hold the first-stage CM. Long for matching, W set so that s1p and s1n stay near 0.85 V at tt |
 | M14, M15 | nfet_01v8 | 8 x 1.75 / 0.3 | 326 uA | Output devices, eight replica units each (four in mdac_small) |
 | M16, M17 | pfet_01v8_lvt | 8 x 3 / 0.35 | 326 uA | Output loads, gate on the CMFB node, eight replica units each (four in mdac_small) |
-| RZP, RZN | res_high_po | 1 / 3 (1 / 8 in mdac_small) | | Nulling resistor, moves the right-half-plane zero past crossover. mdac_small needs more than twice the resistance of mdac (section 13). |
-| CCP, CCN | cap_mim_m3_1 | 12.25 / 12.25 | | Miller capacitor, 300 fF (150 fF in mdac_small, 8.66 / 8.66) |
+| RZP, RZN | res_high_po | 1 / 4 (1 / 8 in mdac_small) | | Nulling resistor, puts a left-half-plane zero near crossover. 1 / 4 holds the margin of the drawn core (section 18.6). mdac_small needs about twice the resistance of mdac (section 13). |
+| CCP, CCN | cap_mim_m3_1 | 13 / 13 | | Miller capacitor, about 340 fF, sized for the extracted wiring (section 18.6). 150 fF in mdac_small (8.66 / 8.66) |
 | CRC | cap_mim_m3_1 | 16 / 16 | | Servo Miller capacitor, 0.5 pF |
 | MOFF1 to MOFF4 | nfet_01v8 | 0.42 / 0.15 | off | Power-down clamps of nbias, ncas, s1n and s1p (section 17), the same in both cells |
 
@@ -82,7 +82,7 @@ The capacitors and switches of one side of one path are listed below. Both sides
 | CMFB switches (CO, CR, CA, CC) | 3 and 6 | CA passes the output and CR, CC pass cmref and cmfb near 1.1 V, so 1 and 2 would give 4.9 kohm at ss. 3 and 6 give 1.45 kohm at 1.25 V. |
 | Summing-node equalizer (MEQ1 to MEQ8) | 2 and 2 | Settles the summing-node difference within 0.1 ns of the non-overlap. The PMOS halves balance the NMOS junction leakage, which otherwise moves the summing nodes by 18 mV against the stability bench's 10 Gohm paths. |
 
-Wire loads are estimated as 10 fF on each output and 3 fF on each summing node (Cw_outp, Cw_outn, Cw_sump, Cw_sumn).
+The schematic carries no wire load. The extracted netlist of the drawn core (section 18) takes the place of the earlier estimates of 10 fF on each output and 3 fF on each summing node.
 
 ## 4 Operating point at tt
 
@@ -479,6 +479,35 @@ The offset gain of about three was traced in a scratch copy of the stability dec
 
 The gate of M1 shows 84 fF, although its own cgg is 35 fF. The folding node swings 11.6 times the summing node at 1 MHz (-10.5 + 4.8j), because the PMOS cascodes have a gm / gds of only about 12 at tt and the first-stage output is a high-impedance node, so the gate-drain overlap of the 16 um pair is multiplied about twelvefold. A cascode with more intrinsic gain, or a smaller pair, would raise beta and lower both the offset at the residue and the settling time. Neither was tried in this round.
 
+### 14.6 Residue held by stage 2
+
+The residue bench judges each stage-1 residue on the voltage that the same path of stage 2 holds across its Cs and Cf (held2a, held2b), since stage 2's path A samples stage 1's path A residue. The ideal is unchanged: stage 1's own held charge and decision. The reading is taken where both devices of stage 2's top-plate switch are off, that is where its boosted early phase has fallen through VDD / 2 and its complement has risen through VDD / 2. The former reading at the stage-1 output, CLK - 0.1 ns, is printed as output_settling_a_pct and output_settling_b_pct without a row.
+
+The held voltage is steady only until stage 2's late phase starts to fall. Once the bottom-plate switches open, the floating bottom plates take the switches' channel charge, and the voltage across the capacitors moves by 5 to 10 mV before amplification while the top-plate charge, which sets stage 2's residue, does not. The reading is therefore taken before the late phase falls, and the post prints the largest movement from the reading to the late phase's fall through 90 % of its high level as held2_drift_mv. The bench's .tran runs to 471 ns, so that stage 2 holds the last residue inside the record. The movement across that window was measured on every sample of the runs below.
+
+| Corner | Top-plate switch off (ns after CLK) | Late phase at 90 % (ns after CLK) | held2_drift_mv |
+|---|---|---|---|
+| tt | 1.08 | 1.30 | 0.49 |
+| ss | 1.64 | 1.78 | 0.21 |
+| ff | 0.93 | 1.08 | 0.96 |
+
+Read this way, every residue lies about 1.7 % below the stage-1 output at tt and ff (569.4 mV held for 579.4 mV at full scale). The stage-2 comparators strobe on the shared STROBE about 0.5 ns after CLK at tt (0.75 ns at ss), while stage 2 still tracks. Their kick pulls R1 by about 15 mV, and R1 has recovered only part of it when stage 2's top plate opens. In a scratch copy of the tt run with stage 2's strobe input tied to VSS (/tmp/bench/nokick), the figures fell from 0.724 % and 0.722 % to 0.198 % and 0.367 %, equal to the output readings, so the kick accounts for the whole difference. The fix belongs to the strobe timing of stages 2 to 4 and the flash, which must fire after their own stage's boosted early phase has fallen. No cell was changed for it.
+
+The figures are listed below for three states: the former reading, the new reading on the same netlists, and the new reading once stages 2 to 4 and the flash strobe on STROBE2 (doc/design/clockgen.md). The runs are build/signoff/bench_residue_before_tt, _ss, _ff and _mc, then build/signoff/bench_residue_tt, _ss, _ff and _mc, then build/signoff/bench_residue_strobe2_tt, _ss, _ff and _mc.
+
+| Run | settling_a, former | settling_a, held by stage 2 | settling_a, STROBE2 | settling_b, former | settling_b, held by stage 2 | settling_b, STROBE2 |
+|---|---|---|---|---|---|---|
+| tt | 0.195 % | 0.724 % | 0.181 % | 0.367 % | 0.722 % | 0.186 % |
+| ss | 0.213 % | 0.751 % | 0.193 % | 0.379 % | 0.777 % | 0.197 % |
+| ff | 0.181 % | 0.758 % | 0.202 % | 0.368 % | 0.760 % | 0.400 % |
+| tt seed 1 | 0.524 % | 0.982 % | 0.228 % | 0.722 % | 1.048 % | 0.175 % |
+| tt seed 2 | 0.590 % | 1.194 % | 0.869 % | 0.888 % | 1.276 % | 0.773 % |
+| tt seed 3 | 0.596 % | 1.133 % | 0.658 % | 0.801 % | 1.145 % | 0.535 % |
+
+With STROBE2 the reading held by stage 2 and the former reading agree within 0.02 % at every corner and seed, and held2_drift_mv is 0.12 to 0.54 mV. Seeds 2 and 3 still miss the sampled settling rows. Their per-residue errors are a common shift of +5.6 to +10.4 mV (seed 2) and -2.4 to -7.9 mV (seed 3) on every residue, against -2.2 to +2.2 mV without mismatch, which is the offset of section 14.3 (read with tcl/post.tcl's own instants by /tmp/bench/perres.tcl).
+
+decision_errors and lag_mismatch_ps are unchanged, because both are still taken from stage 1's held charge at its own early-phase fall.
+
 ## 15 Figures after the change
 
 The cell with the 1 / 8 nulling resistor in mdac_small was run in the sign-off benches listed below. mdac is unchanged since section 12, and the residue bench holds only mdac, so its figures repeat those of section 12.5. Each run folder is under build/signoff.
@@ -519,6 +548,7 @@ Every residue figure is within the 0.5 % limit. The worse path is above the 0.3 
 - The loaded DC gain at ff, 1.62 V, 85 C is 57.6 dB, below the 64 dB budget, although the residue there is within its limit.
 - The node voltages of section 4 are from the sizes before sections 11 and 12. With the new sizes the output units carry 29.2 uA instead of 30.9 uA each at tt in the stability bench, so the opamp current falls by about 27 uA (about 3 %), as read from the device currents. The supply current was not measured again.
 - Each core still draws 0.15 to 0.28 uA in power-down through the PMOS cascodes (section 17).
+- The drawn core misses the 55 degree phase margin on its extracted netlist at tt and ff (54.5 and 49.3 degrees in the stage-1 loop bench, section 18.6).
 - The residue bench steps at up to 50 ps. Its figures differ from runs at smaller steps by a fraction of a millivolt, which has not been measured again.
 
 ## 17 Power-down
@@ -527,3 +557,157 @@ In power-down the bias cell leaves IBIAS at VDD, so every pfet_01v8_lvt mirror o
 
 The clamps are off in operation. Their drain junctions add under 1 fF to each clamped node. The stability bench at tt read 67.1 degrees on both paths and 65.6 degrees for mdac_small, against 67.4 and 66.0 before (run v_stab_tt), and the residue bench at tt read 0.195 % and 0.367 % for paths A and B without mismatch, as before (run v_res_tt). The wake bench starts every core from its clamped state.
 
+
+## 18 Layout
+
+### 18.1 Floorplan
+
+The core is drawn by layout/mdac.tcl, a Magic batch script run by `make layout`, which writes build/layout/mdac.gds. Every device is placed by the PDK's Magic generators with the schematic's sizes, and every wire is drawn by the script. The drawn cell is 95.7 um wide and 306.5 um tall (29,321 um2), and doc/plots/mdac_layout.png (`make plots`) shows it.
+
+The cell is built of rows of devices stacked from the bottom, with a routing channel below each row. Every pin is brought by a vertical M2 stub (M4 for a MIM top plate) to one M3 track of its net in the adjacent channel, and the tracks of one net are joined by a vertical M4 trunk. The rows are listed below from the bottom.
+
+| Row | Contents |
+|---|---|
+| bigcap | CCP, CRC, CCN |
+| fold | M4 and M5 as four halves (M4a M5a M5b M4b), MB1, MB2, MB4, MB7, MB9, MB11, MC3, MC4 |
+| cascode | M6, M7 and the sixteen load units M16 and M17 |
+| output | The sixteen output units M14 and M15, flipped, each above its own load unit |
+| input | M1 and M2 as four halves with a dummy at each end, M3 as two halves, M8 to M13, MB3, MB5, MB6, MB8, MB10, MC1, MC2, MC5, MOFF1 to MOFF4, RZP, RZN |
+| nloop, ploop | TV, TS, FB, CA, CC, CR and CO switches of both paths and the equalizer MEQ1 to MEQ8 |
+| nplate, pplate | IS, IF, DU, DM and DD switches of both paths |
+| cmfbcap | CMAP, CMBP, CMBN, CMAN between two dummies |
+| array | The 6 x 6 common-centroid array of section 18.2 |
+
+The PMOS of each transmission gate sits in a flipped row directly above its NMOS, gates on top, so both share their source and drain tracks. The switch rows are split into a pair for the top-plate and output side (loop) and a pair for the bottom-plate side (plate), which keeps the channel that every gate spans short. The output units are flipped over their load units for the same reason. Multi-finger devices join their drains with an M1 bar and their sources with an M2 bar, so each terminal has one stub.
+
+The substrate is tapped by a p-tap strip along every N row, all on VSS. Each P row sits in an n-well with an n-tap strip on VDD, and the two adjacent P rows of the opamp share one well.
+
+### 18.2 Common-centroid array
+
+The Cs and Cf units of both paths are placed as listed below, seen from above, first line at the top. A, B give the path, S, F the Cs or Cf unit and P, N the side, and D is a dummy. The two units of each capacitor are point-symmetric about the centre of the array, so every Cs, Cf and both paths share one centroid and a linear gradient in either direction leaves each path's Cs/Cf ratio and the two paths' gains unchanged.
+
+| | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| 1 | D | D | D | D | D | D |
+| 2 | D | ASP | AFP | BSP | BFP | D |
+| 3 | D | ASN | AFN | BSN | BFN | D |
+| 4 | D | BFN | BSN | AFN | ASN | D |
+| 5 | D | BFP | BSP | AFP | ASP | D |
+| 6 | D | D | D | D | D | D |
+
+The ring of 20 dummies gives every active unit the same neighbours and the same etch. Each dummy has its top and bottom plate on VSS. The CMFB units sit in their own row between two dummies, path A outside and path B inside, mirrored about the axis. An 8 um corridor between columns 3 and 4 carries the trunks of the top plates. Every unit has its top plate (M4) towards the channel above it and its bottom plate (M3) towards the channel below, and the top plates reach the top-plate switches, which are the switches next to the axis in the loop rows.
+
+### 18.3 Symmetry
+
+Every row is mirrored about the cell's axis, P side on the left and N side on the right. The input pair is drawn as M1a M2a M2b M1b between two dummies, the fold sources as M4a M5a M5b M4b with their pins at the ends where M4 and M5 meet, and the sinks, cascodes, replica units and output units as mirrored pairs. Paths A and B of each switch kind sit side by side, so both see the same tracks. The top-plate and feedback switches and the equalizer sit next to the axis, which keeps the summing-node tracks to 5 to 9 um.
+
+The summing nodes and top plates are kept away from the high-swing nets of the opamp (s1p, s1n, foldn, foldp, OUTP, OUTN, zp, zn and the Cf and CMFB bottom plates). Each of those nets gets an empty track on either side, the two groups take opposite ends of every channel, and their trunks stay at least 3.2 um apart.
+
+### 18.4 Extracted capacitance
+
+The wiring capacitance of the extracted netlist (build/extracted/mdac.spice, Magic, parasitics "c") is listed below for the main nets, as the sum of the capacitance to ground and to every other net.
+
+| Net | Wiring capacitance (fF) |
+|---|---|
+| sump, sumn | 34.8, 35.6 |
+| OUTP, OUTN | 66.2, 68.7 |
+| top_ap, top_an, top_bp, top_bn | 50.0, 54.9, 49.5, 46.1 |
+| cf_ap, cf_an, cf_bp, cf_bn | 53.8, 53.8, 49.9, 52.2 |
+| s1p, s1n | 63.2, 62.9 |
+| foldn, foldp | 49.2, 48.5 |
+
+s1p and s1n include about 15 fF each to zp and zn, which lies in parallel with CCP and CCN. The whole cell holds 2.09 pF of wiring capacitance.
+
+### 18.5 Stage-1 loop bench
+
+signoff/stage1.toml signs off the drawn core alone (DRC, LVS, extraction and its own rows). Its bench, benches/stage1_loop.sp, is the differential part of the stability bench with only mdac and the bias cell in it: the DUT with path A or B amplifying at a feedback factor of one half, a second mdac sampling its outputs, the bias cell feeding IBIAS and no stage-2 comparators. The bias cell is listed in signoff/stage1.toml without a layout, so its schematic is simulated and it is not drawn or checked there. The row is phase_margin_a (at least 55 degrees), and the area row holds the drawn area against 35,100 um2, the area plus about 20 %.
+
+The first version of the bench fed IBIAS from an ideal 20 uA sink at every corner. The bias cell gives 12.3 uA at ss and 30.6 uA at ff, so those corner figures were not the converter's. With the bias cell the extracted core read 54.9, 52.9 and 52.5 degrees at tt, ss and ff, against 54.5, 60.1 and 49.3 with the ideal sink (attempt b1 in section 18.7).
+
+### 18.6 Phase margin
+
+The figures of the stage-1 loop bench with the compensation of section 3 (RZP, RZN 1 / 4 and CCP, CCN 13 / 13) are listed below. The extracted figures are from runs layout2_c1_tt, layout2_c1_ss and layout2_c1_ff under build/signoff, and the schematic figures from scratch copies of those decks with the schematic netlists of runs layout2_stab_X (/tmp/layout2/sch_tt, sch_ss, sch_ff).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Phase margin A, B, schematic (deg) | 77.2, 77.2 | 70.0, 70.0 | 76.5, 76.5 |
+| Phase margin A, B, extracted (deg) | 63.3, 63.6 | 61.3, 61.5 | 60.4, 60.7 |
+| Frequency of abs(A) = 2, schematic, extracted (MHz) | 248, 207 | 166, 135 | 339, 286 |
+| beta at 1 MHz, path A, schematic, extracted | 0.304, 0.255 | 0.333, 0.282 | 0.278, 0.231 |
+
+The extracted wiring still costs 9 to 16 degrees, as before the change. It was split by scratch copies of the tt deck with the ideal bias and the earlier compensation (/tmp/layout/exp), in which the wiring capacitors of one group of nets were removed. With all of them removed the extracted core read 68.2 degrees, as the schematic did, so the devices are drawn as simulated. The shares on the layout of attempt a9 are listed below.
+
+| Wiring removed | Phase margin A at tt (deg) |
+|---|---|
+| None | 53.7 |
+| cf and cmo bottom plates (output side through the FB and CA switches) | 58.9 |
+| cs, VCM, cmc, cmfb, cmref, repd | 56.0 |
+| All | 68.2 |
+
+On the layout of attempt a6 (52.9 degrees) the shares were 2.2 degrees for s1p and s1n, 2.9 for foldn and foldp, 2.4 for OUTP and OUTN, 1.5 for the summing nodes and top plates and 1.5 for the bias nets. The loss is spread over the output load, the first-stage output and the folding nodes, all of which lengthen with the height of the cell, and no single group recovers the margin.
+
+The layout changes a0 to a15 recovered under 10 degrees, so the Miller network was retuned for the drawn wiring instead. Scratch copies of the extracted decks of attempt b1 (/tmp/layout2/v_X_rL_cW, made by /tmp/layout2/var.sh) had the length of RZP and RZN and the side of CCP and CCN changed, one value at a time. The figures are the extracted phase margin of path A with the bias cell.
+
+| RZP, RZN | CCP, CCN | tt (deg) | ss (deg) | ff (deg) | abs(A) = 2 at ff (MHz) |
+|---|---|---|---|---|---|
+| 1 / 3 | 12.25 / 12.25 | 54.9 | 52.9 | 52.5 | 281 |
+| 1 / 4 | 12.25 / 12.25 | | | 54.7 | 304 |
+| 1 / 5 | 12.25 / 12.25 | 59.4 | 59.7 | 54.7 | 336 |
+| 1 / 7 | 12.25 / 12.25 | | | 46.2 | 419 |
+| 1 / 10 | 12.25 / 12.25 | | | 28.0 | 509 |
+| 1 / 3 | 13 / 13 | 59.6 | | 57.4 | 264 |
+| 1 / 4 | 13 / 13 | 63.1 | 61.3 | 60.1 | 287 |
+| 1 / 5 | 13 / 13 | | | 60.1 | 322 |
+| 1 / 4 | 14 / 14 | | | 66.8 | 265 |
+| 1 / 5 | 14 / 14 | | | 66.7 | 304 |
+| 1 / 7 | 14 / 14 | | | 52.9 | 415 |
+
+A longer resistor moves the zero towards the second pole and gains margin at tt and ss, but at ff it raises the frequency of abs(A) = 2 as fast as it adds phase, and beyond 1 / 5 the crossing runs into the higher poles of the output and fold nodes. At ff the margin therefore follows Cc. 1 / 4 with 13 / 13 was kept because it clears 58 degrees at every corner with about 12 % more Cc. The crossing at tt is unchanged (207 MHz) and at ss it falls by 3 % (139 to 135 MHz). 14 / 14 would give more margin for 27 % more Cc and a lower bandwidth at ss.
+
+The converter's rows hold on the schematic with the new compensation. The stability bench reads 76.9, 72.3 and 75.7 degrees on path A at tt, ss and ff, against 67.1, 63.0 and 66.0 in section 5, and the crossing of path A is 229, 150 and 319 MHz (runs layout2_stab_tt, layout2_stab_ss, layout2_stab_ff). mdac_small and the servo move by under 0.1 degrees, and the CM loop reads 110.9, 109.5 and 111.9 degrees, about 1.5 degrees more. The residue bench at ss reads 0.199 % and 0.192 % for settling_a_pct and settling_b_pct (run layout2_res_ss).
+
+### 18.7 Design attempts
+
+The attempts below were judged with `signoff sim signoff/stage1.toml stage1_loop --corner X --samples 0 -j 1 --out build/signoff/layout_aN_X` after `make layout` and `signoff extract signoff/stage1.toml mdac`. Every attempt matched in LVS.
+
+| Attempt | Phase margin A, tt (ff) (deg) | Change, cause and result |
+|---|---|---|
+| a0 | 44.7 | First complete layout, caps on top, one P switch row with its own tracks. beta read 0.087 and 0.157, because s1p coupled 3.6 fF to sumn and 7.2 fF to top_an and the first-stage gain multiplied it. |
+| a1 | 43.6 | Top-plate switches at the axis, P switch row flipped onto the NMOS tracks, extra spacing for the summing nodes, trunks of the array nets beside it. beta 0.236. |
+| a2 | 45.8 | Extra spacing extended to the opamp's inner nets. |
+| a3 | 50.6 | Compensation caps moved below the fold row, so s1 and zp no longer run the height of the switches. |
+| a4 | 51.2 | Switch rows split into a loop pair and a plate pair. |
+| a5 | 51.9 | One stub per terminal on multi-finger devices (M1 and M2 bars). |
+| a6 | 52.9 | Trunks may stand beside a capacitor row's stubs, replica and servo devices moved inwards. |
+| a7 | 53.7 (48.5) | Output units flipped over their loads. ss 59.2. |
+| a8 | 53.9 (48.7) | Fold-source pins where M4 and M5 meet, summing nodes and high-swing nets at opposite ends of each channel. s1 to summing-node coupling fell to 0. |
+| a9 | 53.7 (48.5) | 8 um trunk corridor in the array, FB and CA next to TV and TS. beta 0.263. |
+| a10 | 53.4 (48.2) | Cf units in the middle rows of the array. Reverted, taller cell. |
+| a11 | 52.9 (47.6) | 16 um corridor. Reverted. |
+| a12 | 53.5 (48.3) | Capacitor rows between the loop and plate switch pairs. Reverted. |
+| a13 | 54.5 (49.3) | Cf and CMFB bottom plates spaced like the high-swing nets, cf_ap falls from 73.7 to 53.8 fF (kept). |
+| a14 | | Trunk spacing of two slots for the high-swing nets. The script found no free trunk slot and stopped. Reverted. |
+| a15 | 54.1 (48.9) | Empty tracks around the spaced nets also in the shared switch channels. The channel grew by 17 um and every gate's stubs with it, sump rose from 34.7 to 42.6 fF. Reverted. |
+
+The attempts below follow the bench change of section 18.5, with the bias cell on IBIAS, and were judged with runs build/signoff/layout2_bN_X and layout2_cN_X.
+
+| Attempt | Phase margin A, tt, ss, ff (deg) | Change, cause and result |
+|---|---|---|
+| b1 | 54.9, 52.9, 52.5 | Layout of a13, bias cell instead of the ideal 20 uA sink. ss loses 7.2 degrees with 12.3 uA and ff gains 3.2 with 30.6 uA. The row is missed at every corner. |
+| c1 | 63.3, 61.3, 60.4 | RZP and RZN 1 / 4, CCP and CCN 13 / 13 in cells/mdac.sch and layout/mdac.tcl, chosen from the scratch sweep of section 18.6 (kept). LVS matches, and the cell grows by 1 um in height for the longer resistor and the larger caps. |
+| c2 | 63.4, not run, 60.5 | CMFB cap row moved from above the plate switch rows to directly above the loop switch rows, next to its CO, CR, CC and CA switches. cmo falls from 26 to 22 fF and cmc by 4 to 8 fF, but sumn rises from 35.6 to 36.8 fF and the summing nodes differ by 1.5 fF. Reverted, because 0.1 to 0.2 degrees does not pay for the summing-node imbalance. |
+
+The final `signoff run signoff/stage1.toml -j 2 --out build/signoff/layout2_stage1` passes DRC, LVS, extraction and the planted fault, and reads 60.4 to 63.3 degrees on phase_margin_a and 29,321 um2 on the area row. The row is reported as met on the schematic, because the bias cell in the bench has no layout, so the run does not sign off.
+
+### 18.8 DRC and LVS
+
+The failures below were met while the layout was drawn. Both Magic's full rules and the KLayout deck read zero on the kept layout.
+
+| Check | Failure | Cause and fix |
+|---|---|---|
+| DRC (KLayout capm.2b_a, Magic capm.11) | M3 within 1.2 um of a MIM bottom plate and 1.34 um of capm | Tracks and neighbouring plates were 0.5 to 1.0 um away. The plates are now 1.3 um apart and the channels keep 1.3 to 1.4 um from every capacitor row. |
+| DRC (licon.9 + psdm.5a) | Poly contact 0.215 um from the p-tap strip | The gate contacts now sit 0.75 um above the tap strip. |
+| DRC (diff/tap.10) | n-well flush with the end of the n-tap strip | The row well extends 0.5 um past the strip. |
+| DRC (nwell.2a, hvi.5) | 0.005 um slivers of device wells below the row well of a flipped P row | The generator rounds the diffusion offset of a flipped pfet to 0.18 um. The row well now starts 0.5 um below the diffusion. |
+
+LVS matched at the first extraction and after every change. The planted fault tests/faults/centroid_unit.patch wires one Cs unit of path A as a path B unit, and lvs fails on it in the sign-off run.
