@@ -332,3 +332,144 @@ what covers it.
      - sampling_skew and boost_skew rows; sampled_skew under mismatch is
        missed (23.2 ps on one of three seeds, signoff/pending)
 
+
+4 Review of the converter at three corners
+==========================================
+
+The converter that met every transistor row at tt, ss and ff on the
+schematic was read again with a whole sign-off run and runs at the three
+corners. The findings C1 to C5 and their failing cases are listed in the
+plan's review. The table gives what was built for each and the run or row
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - ID
+     - Finding
+     - Fix
+     - Run or row and outcome
+   * - C1
+     - The stage-2 comparators strobed while stage 2 still tracked, and
+       stage 2 held about 9 mV less than a full-scale residue at ss. The
+       settling rows read the stage-1 output at CLK - 0.1 ns, a value no
+       stage uses.
+     - The comparators of stages 2 to 4 and the flash strobe on STROBE2,
+       after the boosted early phase of their own stage has fallen. The
+       residue bench reads each stage-1 residue on the voltage that the
+       same path of stage 2 holds once its top-plate switch is off.
+     - strobe_later_stages row (convert bench) and the settling_a,
+       settling_b and sampled_settling rows on the held charge. @C1@
+   * - C2
+     - STROBE led the boosted early phases by 0.62 ns at ss, so stage 1
+       decided about 0.4 ns before its held instant.
+     - STROBE1 strobes stage 1 only and rises within 0.2 ns of the boosted
+       fall.
+     - strobe_stage1 row (convert bench). @C2@
+   * - C3
+     - The end codes were 0.5 to 0.9 LSB narrow at tt, which the
+       endpoint-fit INL absorbed as gain.
+     - C1's fix. The ramp resolves T1 and T63 in 1/8-LSB steps and prints
+       the offset and gain error.
+     - end_transitions row (ramp bench). @C3@
+   * - C4
+     - A 64-sample record of 6-bit codes cannot judge a -45 dBc image.
+     - The image row comes from the model with per-path parameters.
+     - image_spur row, pending with the model bench.
+   * - C5
+     - The three single-run ramps set the wall time of CI.
+     - The ramp runs as five segments side by side inside one command
+       bench (tcl/ramp_segments.tcl), each its own ngspice run with three
+       warm-up steps, the whole record kept at every corner.
+     - doc/simulation_time.md. @C5@
+
+5 Review of the strobe change
+=============================
+
+The split of the comparator strobe into STROBE1 and STROBE2 (section 4, C1
+and C2) was read by one reviewer with only the specification and a
+description of the change, and worked from the figures it gave. Each finding
+was then checked against the circuit or a run. The table gives each case,
+what was found and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Outcome
+     - Test or run
+   * - R-S1
+     - Each strobe rises once per CLK period, so with paths that alternate
+       on each CLK edge every second sample would get no decision.
+     - Breaks function as written
+     - Not a fault. The description said "each CLK edge" where it meant
+       each CLK period: CLK runs at 60 MHz, every stage samples on its
+       rising edge with the paths alternating from one period to the next,
+       and each strobe rises once per period.
+     - clocks bench (first_strobe, decision_window); convert bench, no
+       code error at tt, ss and ff
+   * - R-S2
+     - The comparators of stages 2 to 4 and the flash integrate while the
+       previous stage's output starts to move toward the next residue.
+     - Breaks function (likely)
+     - Open as a risk that the redundancy must absorb. The previous stage
+       starts its next amplification only after the late phase has fallen
+       and the non-overlap gap, and a 1.5-bit stage accepts a decision
+       error of up to 150 mV less the comparator offset.
+     - convert and ramp benches (code error, missing codes, INL), which
+       carry every comparator of the converter at every corner
+   * - R-S3
+     - The kickback of the stage-1 comparators, now 0.1 to 0.2 ns from the
+       sampling instant, would be held by stage 1.
+     - Risk to INL and SNDR
+     - Measured, not a fault. The voltage that stage 1 holds on a
+       full-scale DC input differs from the input by 0.50 to 0.56 mV at ss
+       (0.09 %, proportional to the input), against 0.92 to 1.00 mV with
+       the former single STROBE. The input is driven through 50 ohm, which
+       absorbs the kick.
+     - residue bench at ss, held charge against the input (runs
+       strobe_residue_ss and bench_residue_before_ss)
+   * - R-S4
+     - The sampling instant was quoted as 1.39 ns after CLK at ss in one
+       place and 1.736 ns in another.
+     - Verification gap
+     - Confirmed. The boost bench loads the early phases with a MIM that
+       stands for four stages and puts the boosted fall 0.15 to 0.29 ns
+       later than the whole converter does (1.06, 1.45 and 0.92 ns at tt,
+       ss and ff). The strobe rows were moved to the convert bench, which
+       times both strobes against the boosted fall on the converter's own
+       load. The half-VB crossing lies after the switch stops conducting,
+       so the STROBE2 row is conservative.
+     - rows strobe_stage1 and strobe_later_stages on the convert bench,
+       every corner and the two fixed seeds
+   * - R-S5
+     - The STROBE1 row allows 0.4 ns of lateness, which would make the
+       stage-1 decision reach its latch after the window; STROBE2 has no
+       upper bound; mismatch ran only at tt; the crossings were not run.
+     - Costs margin, hygiene
+     - A late stage-1 decision shortens stage-1 amplification, which the
+       residue bench judges with the real comparators and stage_logic. The
+       crossings of the strobe timing were not run.
+     - residue bench (settling_a, settling_b, sampled_settling rows)
+   * - R-S6
+     - The window of stages 2 to 4 opens 0.35 to 0.51 ns before their
+       decisions arrive, so the previous decision's DAC enable stays on
+       meanwhile.
+     - Risk
+     - Accepted. The latch holds one valid decision, so one enable is on
+       at a time. The charge that Cf receives depends only on the final
+       DAC level, so a stale enable costs settling time, not accuracy, as
+       for the stage-1 enable glitch (enable-glitch-row in
+       signoff/pending).
+     - convert and ramp benches
+   * - R-S7
+     - Stages 2 to 4 lose 0.35 to 0.51 ns of amplification.
+     - Costs margin
+     - Accepted. The residue of stage 2 counts half as much at the input
+       as that of stage 1, and stages 3 and 4 a quarter and an eighth. The
+       model will take each stage's amplification time from block runs.
+     - convert and ramp benches; model bench (pending)

@@ -65,17 +65,17 @@ The main job converts eight mid-bin levels with the whole converter at transisto
 make convert
 ```
 
-The tests (the measurement code's own tests and the DEC's release test, then the whole sign-off on `signoff/snepa.toml`) are run by:
+The tests (the measurement code's own tests and the DEC's release test, then the whole sign-off on `signoff/stage1.toml` and on `signoff/snepa.toml`) are run by:
 
 ```
 make test
 ```
 
-`.ci/run` installs what it can, checks for the rest, prints `signoff/pending` and runs `make test` from a clean build. The block benches at the crossings of the supply, temperature and passive ranges run outside CI with `make crossings`, which writes its table into build/crossings (doc/crossings.md).
+`.ci/run` installs what it can, checks for the rest, prints `signoff/pending` and runs `make test` from a clean build. `make all` also draws the stage-1 core with Magic (`make layout`, build/layout/mdac.gds). `make plots` redraws doc/plots/mdac_layout.png from that GDS with KLayout's Python ($PYTHON_EXE). The block benches at the crossings of the supply, temperature and passive ranges run outside CI with `make crossings`, which writes its table into build/crossings (doc/crossings.md).
 
 ## 3 Tools
 
-The project needs the machine's `signoff` command, which judges every row of the specification. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. It also needs xschem, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Tcl 8.6 with tcltest, GNU make and the sky130A PDK under `$PDK_ROOT`.
+The project needs the machine's `signoff` command, which judges every row of the specification. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. It also needs xschem, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen and KLayout (for the drawn core's DRC, LVS and extraction), Tcl 8.6 with tcltest, GNU make and the sky130A PDK under `$PDK_ROOT`. The layout picture needs a Python with the klayout module.
 
 ## 4 Layout of the repository
 
@@ -83,9 +83,10 @@ The project needs the machine's `signoff` command, which judges every row of the
 |---|---|
 | cells/ | Leaf xschem schematics and symbols: mdac, mdac_small, comparator, ladder, stage_logic, clockgen, boost, bias |
 | spice/ | Levels above the leaves: stage, flash, snepa_analog, snepa (with the DEC through d_cosim) |
+| layout/ | Magic script of the stage-1 core (mdac), and the generator of its picture |
 | rtl/ | Error correction in SystemVerilog, and its d_cosim wrapper |
-| benches/ | ngspice decks, one for each bench of `signoff/snepa.toml` |
-| tcl/ | Measurement code (code stream, code error, INL, missing codes, wake-up time, residue error and lag), the crossings runner, the simulation-time and results tables |
-| signoff/ | Sign-off configuration, the locked limits copy, the pending list |
+| benches/ | ngspice decks, one for each bench of `signoff/snepa.toml` (the ramp's segments are written from benches/ramp.sp) and the loop bench of `signoff/stage1.toml` |
+| tcl/ | Measurement code (code stream, code error, INL, missing codes, end transitions, wake-up time, residue error and lag), the ramp segment driver, the crossings runner, the simulation-time and results tables |
+| signoff/ | Sign-off configurations of the converter and of the drawn stage-1 core, the locked limits copy, the pending list |
 | tests/ | Tests of the measurement code (`cases/` holds their inputs), the DEC release test, planted faults (`faults/`) |
-| doc/ | Design notes of each block and of the converter level, design review table, crossings, simulation times |
+| doc/ | Design notes of each block and of the converter level, design review table, crossings, simulation times, plots (`plots/`) |

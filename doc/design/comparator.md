@@ -152,7 +152,7 @@ The fourth part is the kick on the CM-set taps, which offsets some of the error.
 
 The mend lengthens the input devices to 0.3 um at the same 8 um width, which cuts the DIBL of the weak branch. The DC prediction with the drain 0.8 V below VDD falls from 30.5 to 27.0 mV. The gate area rises from 1.6 to 2.4 um2, so CNP and CNN were enlarged from 6.1 to 8.8 fF to return the larger channel charge. M9 to M12 were narrowed to 0.5 um, which lowered the current at tt by 2 % in a scratch pair (/tmp/comp/b_tt_rg6r5 against b_tt_rg6).
 
-The inputs were first drawn with two fingers, to halve the drain area on X and Y. That version read 26.9 mV at ss, 1.98 V, -40 C (run build/signoff/comp_trip_shc1), but 33.9 mV at ff, 1.62 V, 85 C, on the +300 mV comparator at 0.975 V CM, where the single-finger 8/0.2 um inputs had read 10.1 mV. Scratch copies of that crossing run (/tmp/lead/cmp) changed one part back at a time: 1 um reset devices gave 18.5 mV, 6.1 fF kickback caps 29.1 mV and one finger 8.7 mV. The single finger was kept, with the narrow reset devices and the 8.8 fF caps. It gives 25.5 mV at ss, 1.98 V, -40 C (run build/signoff/cmp_shc) and a decision of 0.468 ns at tt.
+The inputs were first drawn with two fingers, to halve the drain area on X and Y. That version read 26.9 mV at ss, 1.98 V, -40 C (run build/signoff/comp_trip_shc1), but 33.9 mV at ff, 1.62 V, 85 C, on the +300 mV comparator at 0.975 V CM, where the single-finger 8/0.2 um inputs had read 10.1 mV. Scratch copies of that crossing run changed one part back at a time: 1 um reset devices gave 18.5 mV, 6.1 fF kickback caps 29.1 mV and one finger 8.7 mV. The single finger was kept, with the narrow reset devices and the 8.8 fF caps. It gives 25.5 mV at ss, 1.98 V, -40 C (run build/signoff/cmp_shc) and a decision of 0.468 ns at tt.
 
 ### 6.3 Attempts
 

@@ -159,5 +159,5 @@ The second release still starts from every such net at VDD, pulled there by the 
 
 - The stage-1 residue carries the stage's static offset under mismatch, -3 to -17 mV over three seeds at tt, which the redundancy absorbs but which the sampled settling rows count (signoff/pending).
 - The d = 1 residues of the 29 MHz sine segment carried about 2.5 mV more error than the held d = 1 levels on the former reading at the stage-1 output. With stages 2 to 4 and the flash on STROBE2 the worst residue of either path reads 0.18 to 0.20 % at tt and ss and 0.40 % (path B) at ff on the residue held by stage 2 (doc/design/mdac.md section 14.6). The remaining path B error at ff has not been traced.
-- STROBE is timed to clockgen's rail-level early phase (24 ps ahead of it at tt in the clocks bench), while the sampling instant is the boosted early phase, which falls 1.09 ns after the CLK edge at tt in the residue bench. The delay of the boost cell between the two has not been measured as a row. Each 0.1 ns of lead costs about 11 mV at the stage comparator at 29 MHz and full scale, inside the redundancy.
+- The comparators of stages 2 to 4 and the flash decide on STROBE2, after the boosted fall, and their decisions reach stage_logic 0.35 to 0.51 ns after the window has opened (doc/design/clockgen.md section 4.3). Their DAC enables start that much later, and the previous decision's enable stays on meanwhile. The convert and ramp benches judge the codes with this timing; no row times it. The flash kick on R4 shows as r4_cm_dip_mv in the ramp bench (160, 132 and 188 mV at tt, ss and ff in runs build/signoff/bench_ramp_tt, _ss and _ff), printed without a row.
 - The DEC's power is not in power_mw, because d_cosim draws nothing.

@@ -620,7 +620,7 @@ s1p and s1n include about 15 fF each to zp and zn, which lies in parallel with C
 
 ### 18.5 Stage-1 loop bench
 
-signoff/stage1.toml signs off the drawn core alone (DRC, LVS, extraction and its own rows). Its bench, benches/stage1_loop.sp, is the differential part of the stability bench with only mdac and the bias cell in it: the DUT with path A or B amplifying at a feedback factor of one half, a second mdac sampling its outputs, the bias cell feeding IBIAS and no stage-2 comparators. The bias cell is listed in signoff/stage1.toml without a layout, so its schematic is simulated and it is not drawn or checked there. The row is phase_margin_a (at least 55 degrees), and the area row holds the drawn area against 35,100 um2, the area plus about 20 %.
+signoff/stage1.toml signs off the drawn core alone (DRC, LVS, extraction and its own rows). Its bench, benches/stage1_loop.sp, is the differential part of the stability bench with only mdac and the bias cell in it: the DUT with path A or B amplifying at a feedback factor of one half, a second mdac sampling its outputs, the bias cell feeding IBIAS and no stage-2 comparators. The bench includes the bias cell's schematic netlist itself, so the configuration holds the drawn core alone and the bias cell is part of the bench there, neither drawn nor checked. The row is phase_margin_a (at least 55 degrees), and the area row holds the drawn area against 35,100 um2, the area plus about 20 %.
 
 The first version of the bench fed IBIAS from an ideal 20 uA sink at every corner. The bias cell gives 12.3 uA at ss and 30.6 uA at ff, so those corner figures were not the converter's. With the bias cell the extracted core read 54.9, 52.9 and 52.5 degrees at tt, ss and ff, against 54.5, 60.1 and 49.3 with the ideal sink (attempt b1 in section 18.7).
 
@@ -697,7 +697,7 @@ The attempts below follow the bench change of section 18.5, with the bias cell o
 | c1 | 63.3, 61.3, 60.4 | RZP and RZN 1 / 4, CCP and CCN 13 / 13 in cells/mdac.sch and layout/mdac.tcl, chosen from the scratch sweep of section 18.6 (kept). LVS matches, and the cell grows by 1 um in height for the longer resistor and the larger caps. |
 | c2 | 63.4, not run, 60.5 | CMFB cap row moved from above the plate switch rows to directly above the loop switch rows, next to its CO, CR, CC and CA switches. cmo falls from 26 to 22 fF and cmc by 4 to 8 fF, but sumn rises from 35.6 to 36.8 fF and the summing nodes differ by 1.5 fF. Reverted, because 0.1 to 0.2 degrees does not pay for the summing-node imbalance. |
 
-The final `signoff run signoff/stage1.toml -j 2 --out build/signoff/layout2_stage1` passes DRC, LVS, extraction and the planted fault, and reads 60.4 to 63.3 degrees on phase_margin_a and 29,321 um2 on the area row. The row is reported as met on the schematic, because the bias cell in the bench has no layout, so the run does not sign off.
+With the bias cell listed in signoff/stage1.toml without a layout, the run layout2_stage1 passed DRC, LVS, extraction and the planted fault, but reported the row as met on the schematic and did not sign off. The bench now includes the bias cell's schematic itself, and `signoff run signoff/stage1.toml` ends SIGNOFF PASS with 63.3, 61.3 and 60.4 degrees at tt, ss and ff (run build/signoff/stage1 of the tree that became commit c5391fa) and 29,321 um2 on the area row.
 
 ### 18.8 DRC and LVS
 
@@ -711,3 +711,16 @@ The failures below were met while the layout was drawn. Both Magic's full rules 
 | DRC (nwell.2a, hvi.5) | 0.005 um slivers of device wells below the row well of a flipped P row | The generator rounds the diffusion offset of a flipped pfet to 0.18 um. The row well now starts 0.5 um below the diffusion. |
 
 LVS matched at the first extraction and after every change. The planted fault tests/faults/centroid_unit.patch wires one Cs unit of path A as a path B unit, and lvs fails on it in the sign-off run.
+
+### 18.9 Extracted core in the converter
+
+The whole sign-off run of the tree of commit c5391fa set the layout key of mdac in signoff/snepa.toml, so stages 1 and 2 simulated the extracted core. The residue bench read the following on the residue held by stage 2.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settling_a_pct, extracted | 1.047 | 0.718 | 1.192 |
+| settling_b_pct, extracted | 6.709 | 6.581 | 7.718 |
+
+Every path B residue is 53 to 80 mV below its ideal at tt, whatever its decision (for example -0.638 V against -0.579 V at d = 0 and 0.499 V against 0.579 V at d = 2), while path A stays within about 10 mV. The stage output at CLK - 0.1 ns carries the same offset, so the charge stage 2 holds is not the cause. The couplings between the paths in build/extracted/mdac.spice differ between the two sides: top_ap couples 6.6 fF to top_bp and 4.3 fF to top_bn, where top_an couples 1.5 fF to top_bn, and cs_ap to cs_bp is 18.1 fF against 15.7 fF for cs_an to cs_bn. top_an also carries 25.9 fF to VSS against 10.5 fF on top_ap. Which of these sets the path B offset has not been separated.
+
+ngspice took 987 to 1,069 s on each residue run of that whole run, against about 120 s on the schematic, with about 20 simulations sharing the eight cores. Each run of the whole converter holds about 1.3 GB, and the ramp segments, convert, stability and wake runs of that whole run were stopped by the kernel when memory ran out. The ramp bench therefore runs three segments at a time. Until the path B offset is found, signoff/snepa.toml simulates the schematic of mdac, and the drawn core is judged by signoff/stage1.toml alone.
