@@ -359,20 +359,27 @@ that covers it.
        after the boosted early phase of their own stage has fallen. The
        residue bench reads each stage-1 residue on the voltage that the
        same path of stage 2 holds once its top-plate switch is off.
-     - strobe_later_stages row (convert bench) and the settling_a,
-       settling_b and sampled_settling rows on the held charge. @C1@
+     - strobe_later_stages row (convert bench): 0.532, 0.828 and 0.379 ns
+       at tt, ss and ff. settling_a 0.181, 0.199 and 0.202 % and
+       settling_b 0.185, 0.192 and 0.401 % on the held charge, on the
+       schematic. The sampled_settling rows are missed under mismatch
+       (signoff/pending) (whole run of commit 5135784, clean clone).
    * - C2
      - STROBE led the boosted early phases by 0.62 ns at ss, so stage 1
        decided about 0.4 ns before its held instant.
      - STROBE1 strobes stage 1 only and rises within 0.2 ns of the boosted
        fall.
-     - strobe_stage1 row (convert bench). @C2@
+     - strobe_stage1 row (convert bench): 0.056, 0.168 and 0.029 ns at tt,
+       ss and ff (whole run of commit 5135784, clean clone).
    * - C3
      - The end codes were 0.5 to 0.9 LSB narrow at tt, which the
        endpoint-fit INL absorbed as gain.
      - C1's fix. The ramp resolves T1 and T63 in 1/8-LSB steps and prints
        the offset and gain error.
-     - end_transitions row (ramp bench). @C3@
+     - end_transitions row (ramp bench): T1 and T63 at -581.2 and
+       +581.2 mV at tt and ff and at -583.6 and +583.6 mV at ss, so 0, 0.125
+       and 0 LSB, with an offset of 0 LSB, a gain error of 0, 0.25 and
+       0 LSB and an INL of 0, 0.12 and 0 LSB (whole run of commit 5135784, clean clone).
    * - C4
      - A 64-sample record of 6-bit codes cannot judge a -45 dBc image.
      - The image row comes from the model with per-path parameters.
@@ -382,7 +389,10 @@ that covers it.
      - The ramp runs as five segments side by side inside one command
        bench (tcl/ramp_segments.tcl), each its own ngspice run with three
        warm-up steps, the whole record kept at every corner.
-     - doc/simulation_time.md. @C5@
+     - doc/simulation_time.md: the longest ramp segment took 24.6 minutes
+       at tt, but the whole .ci/run of commit 5135784 took 39.1 minutes and
+       454 minutes of ngspice analysis time, over the 30 minutes and 200
+       CPU-minutes aimed for (ci-time in signoff/pending).
 
 5 Review of the strobe change
 =============================

@@ -13,24 +13,24 @@ VREFP/VREFN/VCM -> DAC switches, threshold ladder, CM switches;  VREFP -> VB reg
 
 ## 1 Results
 
-The table below gives every row of the specification with its figure at each corner. It is written by `tclsh tcl/results_table.tcl signoff/snepa.limits.toml build/signoff/snepa/spec/values.csv` from the whole `signoff run signoff/snepa.toml` that `.ci/run` made in a clean clone of commit 3fcd0ac on 8 cores, whose cells, benches and measurement code are those of this tree. No layout is drawn yet, so every transistor figure is a schematic figure, including the rows that name the extracted stage-1 core; the From column gives the netlist of each figure. Each figure is the worst of its corner, and a row that names fewer corners shows only those.
+The table below gives every row of the specification with its figure at each corner. It is written by `tclsh tcl/results_table.tcl signoff/snepa.limits.toml build/signoff/snepa/spec/values.csv` from the whole `signoff run signoff/snepa.toml` that `.ci/run` made in a clean clone of commit 5135784 on 8 cores, whose cells, benches and measurement code are those of this tree. The stage-1 core is drawn and signed off alone by `signoff/stage1.toml` (DRC, LVS, extraction, phase margin 63.3, 61.3 and 60.4 degrees at tt, ss and ff on the extracted core, 29,321 um2, SIGNOFF PASS in the same `.ci/run`). The converter benches still simulate its schematic, because the extracted core leaves the path B residue 53 to 80 mV low (doc/design/mdac.md section 18.9, signoff/pending), so the rows that name the extracted stage-1 core (inl, missing_codes, settling_a, settling_b, phase_margin_a, phase_margin_b) are schematic figures here; the From column gives the netlist of each figure. Each figure is the worst of its corner, and a row that names fewer corners shows only those.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
 | function_typical | at most 1 LSB | 0 |  |  | schematic | met |
 | function | at most 1 LSB | 0 | 0 | 0 | schematic | met |
-| inl | at most 1 LSB | 0.4286 | 0.4286 | 0.4127 | schematic | met |
+| inl | at most 1 LSB | 2.027e-05 | 0.1205 | 1.778e-06 | schematic | met |
 | missing_codes | at most 0 codes | 0 | 0 | 0 | schematic | met |
-| settling_a | at most 0.5 % FS | 0.1951 | 0.2129 | 0.181 | schematic | met |
-| settling_b | at most 0.5 % FS | 0.3673 | 0.3787 | 0.3675 | schematic | met |
-| phase_margin_a | at least 55 deg | 67.12 | 63 | 66.04 | schematic | met |
-| phase_margin_b | at least 55 deg | 67.12 | 62.99 | 66.05 | schematic | met |
-| phase_margin_small | at least 55 deg | 65.57 | 62.63 | 63.64 | schematic | met |
-| cm_phase_margin | at least 55 deg | 109.3 | 107.5 | 110.4 | schematic | met |
-| power | at most 17 mW | 7.669 |  |  | schematic | met |
+| settling_a | at most 0.5 % FS | 0.181 | 0.1992 | 0.2023 | schematic | met |
+| settling_b | at most 0.5 % FS | 0.1854 | 0.1915 | 0.4006 | schematic | met |
+| phase_margin_a | at least 55 deg | 76.88 | 72.25 | 75.71 | schematic | met |
+| phase_margin_b | at least 55 deg | 76.89 | 72.25 | 75.7 | schematic | met |
+| phase_margin_small | at least 55 deg | 65.57 | 62.63 | 63.66 | schematic | met |
+| cm_phase_margin | at least 55 deg | 110.9 | 109.5 | 111.9 | schematic | met |
+| power | at most 17 mW | 7.695 |  |  | schematic | met |
 | wakeup | at most 1 us | 0.221 | 0.221 | 0.221 | schematic | met |
 | startup | at most 1 us | 0.01964 | 0.02434 | 0.0168 | schematic | met |
-| pd_current (stretch) | at most 2 uA |  |  | 1.52 | schematic | met |
+| pd_current (stretch) | at most 2 uA |  |  | 1.647 | schematic | met |
 | sndr | at least 33 dB |  |  |  | model | not built |
 | image_spur (5 seeds) | at most -45 dBc |  |  |  | model | not built |
 | sndr_80 (stretch) | at least 33 dB |  |  |  | model | not built |
@@ -43,17 +43,17 @@ The table below gives every row of the specification with its figure at each cor
 | hold_slack_fast | at least 0 ns |  |  |  | logic | not built |
 | route_violations | at most 0 violations |  |  |  | logic | not built |
 
-Every transistor row of the specification is met at tt, ss and ff on the schematic, and so is the stretch row pd_current (1.52 uA at ff, 85 C, doc/design/converter.md section 5). The run ended SIGNOFF OPEN: everything that failed stands in `signoff/pending`. Total power counts VDD, VREFP, VREFN and VCM. The DEC runs through d_cosim and draws nothing in ngspice, so its power and leakage are not in the figures yet. The model, logic and flow rows have no bench yet and stand in `signoff/pending`.
+Every transistor row of the specification is met at tt, ss and ff on the schematic, and so is the stretch row pd_current (1.65 uA at ff, 85 C). The run ended SIGNOFF OPEN: everything that failed stands in `signoff/pending`. Total power counts VDD, VREFP, VREFN and VCM. The DEC runs through d_cosim and draws nothing in ngspice, so its power and leakage are not in the figures yet. The model, logic and flow rows have no bench yet and stand in `signoff/pending`.
 
-The project's own rows (boost rail and switch resistance, stress, clock order and skew, comparator trip points over common mode, stability operating point and feedback ratio, cmref servo margin, residue decisions and path lag, wake-up codes, power-down codes and reference current, and the fixed-seed mismatch set) are all met at every corner in the same run, except the five below, which stand in `signoff/pending` with their measured causes. The table is the same script's output on signoff/snepa.toml with the met rows left out.
+The project's own rows (boost rail and switch resistance, stress, clock order and skew, strobe timing against the boosted edges, end transitions, comparator trip points over common mode, stability operating point and feedback ratio, cmref servo margin, residue decisions and path lag, wake-up codes, power-down codes and reference current, and the fixed-seed mismatch set) are all met at every corner in the same run, except the five below, which stand in `signoff/pending` with their measured causes. The table is the same script's output on signoff/snepa.toml with the met rows left out.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
-| boost_stress | at most 1.98 V | 1.932 | 1.896 | 2.079 | schematic | missed at ff |
-| dac_enable_delay | at most 2.1 ns | 2.342 | 3.465 | 1.861 | schematic | missed at tt, ss |
-| sampled_skew (3 seeds) | at most 10 ps | 23.2 |  |  | schematic | missed at tt |
-| sampled_settling_a (3 seeds) | at most 0.5 % FS | 0.5958 |  |  | schematic | missed at tt |
-| sampled_settling_b (3 seeds) | at most 0.5 % FS | 0.8876 |  |  | schematic | missed at tt |
+| boost_stress | at most 1.98 V | 1.935 | 1.899 | 2.081 | schematic | missed at ff |
+| dac_enable_delay | at most 2.1 ns | 2.32 | 3.452 | 1.857 | schematic | missed at tt, ss |
+| sampled_skew (3 seeds) | at most 10 ps | 17.7 |  |  | schematic | missed at tt |
+| sampled_settling_a (3 seeds) | at most 0.5 % FS | 0.8694 |  |  | schematic | missed at tt |
+| sampled_settling_b (3 seeds) | at most 0.5 % FS | 0.7722 |  |  | schematic | missed at tt |
 
 The blocks were also run once at the crossings of the supply, temperature and passive ranges outside CI (doc/crossings.md). There boost_stress and dac_enable_delay are missed at the crossings as at the corners, and every other row is met. Simulation times are in doc/simulation_time.md.
 
