@@ -548,7 +548,6 @@ Every residue figure is within the 0.5 % limit. The worse path is above the 0.3 
 - The loaded DC gain at ff, 1.62 V, 85 C is 57.6 dB, below the 64 dB budget, although the residue there is within its limit.
 - The node voltages of section 4 are from the sizes before sections 11 and 12. With the new sizes the output units carry 29.2 uA instead of 30.9 uA each at tt in the stability bench, so the opamp current falls by about 27 uA (about 3 %), as read from the device currents. The supply current was not measured again.
 - Each core still draws 0.15 to 0.28 uA in power-down through the PMOS cascodes (section 17).
-- The drawn core misses the 55 degree phase margin on its extracted netlist at tt and ff (54.5 and 49.3 degrees in the stage-1 loop bench, section 18.6).
 - The residue bench steps at up to 50 ps. Its figures differ from runs at smaller steps by a fraction of a millivolt, which has not been measured again.
 
 ## 17 Power-down
@@ -723,11 +722,11 @@ The whole sign-off run of the tree of commit c5391fa set the layout key of mdac 
 
 Every path B residue is 53 to 80 mV below its ideal at tt, whatever its decision (for example -0.638 V against -0.579 V at d = 0 and 0.499 V against 0.579 V at d = 2), while path A stays within 12 mV. The stage output at CLK - 0.1 ns carries the same offset, so the charge stage 2 holds is not the cause. The couplings between the paths in build/extracted/mdac.spice differ between the two sides: top_ap couples 6.6 fF to top_bp and 4.3 fF to top_bn, where top_an couples 1.5 fF to top_bn, and cs_ap to cs_bp is 18.1 fF against 15.7 fF for cs_an to cs_bn. top_an also carries 25.9 fF to VSS against 10.5 fF on top_ap. Most of the path B offset comes from the phase wiring. SA couples 1.78 fF to sump against 0.22 fF to sumn and 0.82 fF to top_bp against 0.16 fF to top_bn, and SAB couples 0.28 fF to top_bp against 1.34 fF to top_bn. SA rises by VB and SAB falls by VDD as path B starts to amplify, while top_bp and top_bn are joined to the summing nodes, so the difference of about 7 fC lands on Cf as an offset of the path B residue. A scratch copy of the tt residue run with these eight capacitors removed from the extracted netlist (/tmp/strobe_conv/sym_res) read settling_b_pct 1.618 and settling_a_pct 1.008, against 6.709 and 1.047. The rest, up to 19 mV on a full-scale residue of either path, has not been separated. The SA and SAB tracks must run symmetrically about sump and sumn and the path B top plates in layout/mdac.tcl.
 
-ngspice took 987 to 1,069 s on each residue run of that whole run, against about 120 s on the schematic, with about 20 simulations sharing the eight cores. Each run of the whole converter holds about 1.3 GB, and the ramp segments, convert, stability and wake runs of that whole run were stopped by the kernel when memory ran out. The ramp bench therefore runs three segments at a time. Until the path B offset is found, signoff/snepa.toml simulates the schematic of mdac, and the drawn core is judged by signoff/stage1.toml alone.
+ngspice took 987 to 1,069 s on each residue run of that whole run, against about 120 s on the schematic, with about 20 simulations sharing the eight cores. Each run of the whole converter holds about 1.3 GB, so the ramp bench runs three segments at a time. Until the path B offset is found, signoff/snepa.toml simulates the schematic of mdac, and the drawn core is judged by signoff/stage1.toml alone.
 
 ### 18.10 Rows on the drawn core
 
-The rows that name mdac are listed below with the schematic figure from the whole clean-clone run of commit 5135784 and the extracted figure where one was made. The extracted phase margins are those of the stage-1 loop bench of signoff/stage1.toml (run build/signoff/stage1 of the tree of c5391fa, path B from runs layout2_c1_X), which holds the same loop as the stability bench. The extracted settling figures are from the whole run of the tree of c5391fa (section 18.9). The ramp rows on the extracted core were not measured, because those runs were stopped when memory ran out.
+The rows that name mdac are listed below with the schematic figure from the whole clean-clone run of commit 5135784 and the extracted figure where one was made. The extracted phase margins are those of the stage-1 loop bench of signoff/stage1.toml (run build/signoff/stage1 of the tree of c5391fa, path B from runs layout2_c1_X), which holds the same loop as the stability bench. The extracted settling figures are from the whole run of the tree of c5391fa (section 18.9). With the extracted core in stages 1 and 2, the path B codes of the converter are off by more than 1 LSB at tt, ss and ff, so the function row fails on the drawn core, and after a wake-up the two paths settle more than 1 LSB apart.
 
 | Row | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|
