@@ -13,7 +13,7 @@ VREFP/VREFN/VCM -> DAC switches, threshold ladder, CM switches;  VREFP -> VB reg
 
 ## 1 Results
 
-The table below gives every row of the specification with its figure at each corner. It is written by `tclsh tcl/results_table.tcl signoff/snepa.limits.toml build/signoff/snepa/spec/values.csv` from the whole `signoff run signoff/snepa.toml` that `.ci/run` made in a clean clone of commit 5135784 on 8 cores, whose cells, benches and measurement code are those of this tree. The stage-1 core is drawn and signed off alone by `signoff/stage1.toml` (DRC, LVS, extraction, phase margin 63.3, 61.3 and 60.4 degrees at tt, ss and ff on the extracted core, 29,321 um2, SIGNOFF PASS in the same `.ci/run`). The converter benches still simulate its schematic, because the extracted core leaves the path B residue 53 to 80 mV low (doc/design/mdac.md section 18.9, signoff/pending), so the rows that name the extracted stage-1 core (inl, missing_codes, settling_a, settling_b, phase_margin_a, phase_margin_b) are schematic figures here; the From column gives the netlist of each figure. With the extracted core in stages 1 and 2, the path B codes of the converter are off by more than 1 LSB at tt, ss and ff, so the function row fails on the drawn core, and after a wake-up the two paths settle more than 1 LSB apart. Each figure is the worst of its corner, and a row that names fewer corners shows only those.
+The table below gives every row of the specification with its figure at each corner. It is written by `tclsh tcl/results_table.tcl signoff/snepa.limits.toml build/signoff/snepa/spec/values.csv` from the whole `signoff run signoff/snepa.toml` that `.ci/run` made in a clean clone of commit e6fcfbb on 8 cores, whose cells, benches and measurement code are those of this tree. The stage-1 core is drawn and signed off alone by `signoff/stage1.toml` (DRC, LVS, extraction, phase margin 63.3, 61.3 and 60.4 degrees at tt, ss and ff on the extracted core, 29,321 um2, SIGNOFF PASS in the same `.ci/run`). The converter benches still simulate its schematic, because the extracted core leaves the path B residue 53 to 80 mV low (doc/design/mdac.md section 18.9, signoff/pending), so the rows that name the extracted stage-1 core (inl, missing_codes, settling_a, settling_b, phase_margin_a, phase_margin_b) are schematic figures here; the From column gives the netlist of each figure. With the extracted core in stages 1 and 2, the path B codes of the converter are off by more than 1 LSB at tt, ss and ff, so the function row fails on the drawn core, and after a wake-up the two paths settle more than 1 LSB apart. Each figure is the worst of its corner, and a row that names fewer corners shows only those.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|

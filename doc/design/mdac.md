@@ -722,7 +722,7 @@ The whole sign-off run of the tree of commit c5391fa set the layout key of mdac 
 
 Every path B residue is 53 to 80 mV below its ideal at tt, whatever its decision (for example -0.638 V against -0.579 V at d = 0 and 0.499 V against 0.579 V at d = 2), while path A stays within 12 mV. The stage output at CLK - 0.1 ns carries the same offset, so the charge stage 2 holds is not the cause. The couplings between the paths in build/extracted/mdac.spice differ between the two sides: top_ap couples 6.6 fF to top_bp and 4.3 fF to top_bn, where top_an couples 1.5 fF to top_bn, and cs_ap to cs_bp is 18.1 fF against 15.7 fF for cs_an to cs_bn. top_an also carries 25.9 fF to VSS against 10.5 fF on top_ap. Most of the path B offset comes from the phase wiring. SA couples 1.78 fF to sump against 0.22 fF to sumn and 0.82 fF to top_bp against 0.16 fF to top_bn, and SAB couples 0.28 fF to top_bp against 1.34 fF to top_bn. SA rises by VB and SAB falls by VDD as path B starts to amplify, while top_bp and top_bn are joined to the summing nodes, so the difference of about 7 fC lands on Cf as an offset of the path B residue. A scratch copy of the tt residue run with these eight capacitors removed from the extracted netlist (/tmp/strobe_conv/sym_res) read settling_b_pct 1.618 and settling_a_pct 1.008, against 6.709 and 1.047. The rest, up to 19 mV on a full-scale residue of either path, has not been separated. The SA and SAB tracks must run symmetrically about sump and sumn and the path B top plates in layout/mdac.tcl.
 
-ngspice took 987 to 1,069 s on each residue run of that whole run, against about 120 s on the schematic, with about 20 simulations sharing the eight cores. Each run of the whole converter holds about 1.3 GB, so the ramp bench runs three segments at a time. Until the path B offset is found, signoff/snepa.toml simulates the schematic of mdac, and the drawn core is judged by signoff/stage1.toml alone.
+ngspice took 987 to 1,069 s on each residue run of that whole run, against about 120 s on the schematic, with about 20 simulations sharing the eight cores. Each run of the whole converter holds about 1.3 GB, so the ramp bench runs three segments at a time. Until the path B offset is removed, signoff/snepa.toml simulates the schematic of mdac, and the drawn core is judged by signoff/stage1.toml alone.
 
 ### 18.10 Rows on the drawn core
 
